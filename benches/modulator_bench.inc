@@ -1,5 +1,8 @@
 * Whole modulator from a supply ramp: 32 cycles of settling, then 256 counted
 
+* The kit's MOS models stop with "timestep too small" at the first strobe at the default reltol
+.options reltol=1e-4
+
 .param ramp=1u
 .param start=1.5u
 .param period=195.3125n
@@ -41,20 +44,24 @@ RCLK clk_src clk 100
 
 Xdut avdd dvdd 0 vinp vinn refp refn ibias clk bit dclk modulator
 
-* decimator input register on DVDD
-Xcapture bitq bitqb dclk bit dvdd dvdd 0 sg13g2_dfrbp_1
+* decimator inputs on DVDD, with their wires
+Xbitload bitbuf bit dvdd 0 sg13g2_buf_1
+Xdclkload dclkbuf dclk dvdd 0 sg13g2_buf_1
+Cwbit bit 0 20f
+Cwdclk dclk 0 20f
 
-* analog power over the counted cycles: AVDD (with the bias current) and the reference
-.meas tran p_avdd avg par('-v(avdd_src)*i(vavdd)') from={first} to={last}
-.meas tran p_refp avg par('-v(refp_src)*i(vrefp)') from={first} to={last}
-.meas tran p_refn avg par('-v(refn_src)*i(vrefn)') from={first} to={last}
-.meas tran power_mw param='(p_avdd+abs(p_refp)+abs(p_refn))*1e3'
+* Analog power over the counted cycles, AVDD (with the bias current) and the reference.
+* The sources are flat by then, so each power is its voltage times its mean current.
+.meas tran i_avdd avg i(vavdd) from={first} to={last}
+.meas tran i_refp avg i(vrefp) from={first} to={last}
+.meas tran i_refn avg i(vrefn) from={first} to={last}
+.meas tran power_mw param='(-vdd*i_avdd+abs(2.15*i_refp)+abs(1.15*i_refn))*1e3'
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(dclk) v(bit) v(xdut.ph1e) v(xdut.ph2e) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcmo) i(vavdd) i(vrefp) i(vrefn) v(avdd_src) v(refp_src) v(refn_src)
-tran 1n 58u
+save v(clk) v(dclk) v(bit) v(xdut.ph1e) v(xdut.ph2e) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcmo) i(vavdd) i(vrefp) i(vrefn)
+tran 5n 58u 0 5n
 let clk = v(clk)
 let dclk = v(dclk)
 let bit = v(bit)

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan of gulchop was reviewed twice before any circuit existed, by readers who had only the
+specification and the plan and who worked concrete cases through it by hand and with small numpy
+models of the loop. Each finding below was checked against the plan and fixed there before design
+started. The last column names the bench or run that now covers it, or the part that will once it
+exists. A finding that waits for such a part also stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The settling budget ignored the charge that flows through Ci1.
+     - At tt with u = +1 and y = -1, Cs1 = 4 pF and Ci1 = 16 pF need 4.2 pC a side. A 130 uA
+       tail gives 65 uA a side, so slewing alone takes 65 ns and the error at 80 ns is about 14 mV.
+     - serious
+     - Cs1 = 2 pF, Ci1 = 8 pF, Cg scaled with them, tail 160 uA. Slewing is budgeted as
+       (Ci1 + CL) times the output change over half the tail, about 64 ns in all.
+     - settle row at every corner (bench settle)
+   * - 2
+     - A noise figure read from the model's bitstream would contain quantization noise.
+     - 8.8 uVrms of thermal noise added to the ideal loop reads 17.3 uVrms in band with shorted
+       inputs, because the noise dithers the quantizer.
+     - serious
+     - The noise figure is the root-sum-square of kT/C of the netlist's Cs1, the folded OTA1
+       .noise integral and the integ2 term. The bitstream noise is printed for information only.
+     - pending: the model's noise row at 105 C and its unit tests
+   * - 3
+     - The swing of x2 at -0.8 V depended on the first decision after power-up.
+     - The first strobe sees x2 = 0. Resolving to 0 takes x2 to 1.12 V against the 1.2 V bound,
+       and a stale latch value to 1.62 V.
+     - serious
+     - Integ2's output scale is halved (a2 = 0.25, b2 = 0.125, Ci2 = 2 pF) and g doubled to 8e-4,
+       which leaves the bitstream unchanged. Swings are budgeted over both first decisions and a
+       20 mV comparator offset.
+     - overload_minus row (bench modulator_minus, tt, from a supply ramp)
+   * - 4
+     - The overload figure would have read the feedthrough spike of ph2.
+     - At -0.8 V with y = +1, x1 jumps about 1.2 V through Ci1 at the start of ph2 before OTA1
+       slews back, so a plain maximum fails a loop that is not overloaded.
+     - moderate
+     - Swings are judged at the sampling instants, the falling edges of ph1e and ph2e.
+     - bench modulator_minus and the measurement tests (spike between instants)
+   * - 5
+     - A settling error taken against the ideal step fails on static gain alone.
+     - At 66 dB and beta = 0.76 the static error of a 0.5 V step is about 330 uV, over the 200 uV
+       limit with no dynamics at all.
+     - moderate
+     - The settle figure is the error at 80 ns against the same run's output after a 400 ns hold.
+       The model carries the gain error.
+     - bench settle
+   * - 6
+     - Unchopped charge injection of the summing-node switches could use up the offset limit.
+     - Switches sized for 1 ns RC with 4 pF are about 13.5 um wide, and their injection mismatch
+       alone gives 60 to 150 uV at 3 sigma.
+     - moderate
+     - An offset budget. The summing-node switches are sized for 2 to 3 ns RC with Cs1, the ph1e
+       and ph2 switches on that node are equal, and the offset bench also prints the drift with
+       the chopper frozen.
+     - offset row (bench offset, 20 samples at tt)
+   * - 7
+     - The sinc3 word format contradicted itself, and the first words after reset are partial.
+     - With 0 or 1 inputs the word runs from 0 to 0x200000, which offset binary would read as 0 V
+       at positive full scale. The first two words after reset read -0.83 V and -0.16 V for 0 V.
+     - moderate
+     - The word is the unsigned count 2^21 times the ones-density, 0 V at 0x100000, and valid
+       stays low for the first two words after reset.
+     - pending: the decimator bench (all-zero, half, all-one and post-reset streams)
+   * - 8
+     - CI time was counted for 8 cores only.
+     - About 150 CPU minutes is 75 minutes on a 2-core machine, and the fault reruns and the
+       flow were undercounted.
+     - moderate
+     - The budget counts faults and the flow, long benches set their minutes, and the measured
+       time of every bench is recorded.
+     - CI record in the README
+   * - 9
+     - The resonator costs DC accuracy.
+     - A DC sweep of the ideal loop with g gives a gain error of -4.9e-4 and an INL of 3.6e-4 of
+       full scale, where g = 0 is flat to 4e-5. No row checks it, and the code stays monotonic.
+     - noted
+     - The datasheet states the DC error from a model sweep.
+     - pending: the model's DC sweep in the datasheet
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The reference pins carry a signal-dependent current, and no source resistance was
+       specified or modelled.
+     - Cs1 serves input and DAC, so each reference pin draws Cs1 fs (1 - u y) / 2 on average,
+       which is (1 - u^2) / 2 over a sine. With 50 ohm a pin the differential reference drops by
+       5.1e-4 (1 - u^2). At -4 dBFS that is a third harmonic of 5.1e-5 (-86 dBc), and the
+       planned 87 dB falls to about 83 dB. We checked the arithmetic; nothing was simulated.
+     - serious
+     - The port table limits the reference source to 10 ohm a pin with 100 nF of decoupling,
+       which puts the harmonic near -100 dBc. The modulator benches use exactly that source. The
+       model's SNDR run must add the resistance, the decoupling and the signal-dependent charge.
+     - pending: the model's SNDR row
+   * - 11
+     - Layout parasitics of the chopped integrator never reach the SNDR figure.
+     - 10 fF of unbalanced coupling from one OTA1 gate inside the chopper to one integrator
+       output outside it adds to Ci1 in one chopper state and subtracts in the other. The gain
+       then alternates by 6e-4, which folds quantization noise from fs/2 into the band and
+       costs about 6 dB of SQNR. The schematic has no such coupling.
+     - serious
+     - Once integ1 is drawn, the model takes its parameters, the gain in each chopper state
+       among them, from the extracted netlist, and a modulator run uses that netlist.
+     - pending: the drawn first integrator and the model
