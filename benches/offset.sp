@@ -86,14 +86,15 @@ meas tran x1n_last FIND v(X1N) AT=51654.15625n
 let offset_uv = ((x1p_last - x1n_last) - (x1p_first - x1n_first)) / (256 * 0.25) * 1e6
 print offset_uv
 
+* The frozen drift is for information and runs 64 cycles only, to save time.
 alterparam chop=0
 reset
-tran 1n 51.7u 0 10n
+tran 1n 14.2u 0 10n
 meas tran x1p_first FIND v(X1P) AT=1654.15625n
 meas tran x1n_first FIND v(X1N) AT=1654.15625n
-meas tran x1p_last FIND v(X1P) AT=51654.15625n
-meas tran x1n_last FIND v(X1N) AT=51654.15625n
-let offset_frozen_uv = ((x1p_last - x1n_last) - (x1p_first - x1n_first)) / (256 * 0.25) * 1e6
+meas tran x1p_last FIND v(X1P) AT=14154.15625n
+meas tran x1n_last FIND v(X1N) AT=14154.15625n
+let offset_frozen_uv = ((x1p_last - x1n_last) - (x1p_first - x1n_first)) / (64 * 0.25) * 1e6
 print offset_frozen_uv
 .endc
 

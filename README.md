@@ -1,0 +1,87 @@
+# gulchop
+
+gulchop is the sensor ADC of a mixed-signal microcontroller on IHP SG13G2: a chopper-stabilized, fully differential, second-order switched-capacitor delta-sigma modulator clocked at 5.12 MHz, followed by a sinc3 decimator that will give 22-bit words at 40 kS/s (OSR 128, 20 kHz band). Only the first integrator is chopped, at half the sampling rate, so its offset and 1/f noise leave the baseband where bridges and thermocouples put their signal. The analog core runs from AVDD (3.0 to 3.6 V) on the kit's sg13_hv devices, and the bitstream leaves through level shifters into the 1.2 V DVDD domain.
+
+```
+             REFP/REFN                x2 (resonator Cg)
+                 |                   +----------------------------+
+VINP/VINN -> [integ1: Cs1 -> chop -> OTA1 -> chop, Ci1] --x1--> [integ2: Cs2, Cd2, OTA2, Ci2] --x2--> [comparator] --bit--> [levelshift] --> BIT, DCLK --> [sinc3] --> data[21:0], valid
+                 ^                              ^                             strobe |
+                 +-------- DAC select (bit) ----+-----------------------------------+
+CLK --> [clkgen: ph1, ph1e, ph2, ph2e, chopper phases, DAC select, strobe, DCLK]      IBIAS --> [bias: mirrors, cascode biases, VCMI, VCMO]
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure above comes from ngspice on the schematic (estimated wire loads and junction areas, no layout yet). Rows of the model, the decimator and its flow are open because those parts are not built yet. `signoff/pending` lists every open item with its reason, and CI prints it.
+
+## Set-up
+
+The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the `signoff` command, which is the project's sign-off. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+
+```
+make          # the modulator at tt: figures in build/modulator/figures.txt, plot in build/modulator/modulator.png
+make test     # the Python tests, then signoff run on every configuration in signoff/
+```
+
+`make corners` runs every row at every corner outside CI. CI runs `.ci/run`, which installs what it uses, runs `make test` and prints `signoff/pending`.
+
+## Ports
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| VINP, VINN | in | AVDD | Differential input, +/-1 V full scale around 1.65 V |
+| REFP, REFN | in | AVDD | Reference, 2.15 V and 1.15 V (1.0 V differential). The source must be at most 10 ohm a pin with at least 100 nF of decoupling, because each pin carries a signal-dependent current of Cs1 fs (1 - u y) / 2 |
+| IBIAS | in | AVDD | 10 uA sunk into the pin |
+| CLK | in | AVDD | 5.12 MHz, AVDD CMOS levels, 50 % duty |
+| BIT | out | DVDD | Bitstream, 1 for a positive decision, valid at the rising edge of DCLK |
+| DCLK | out | DVDD | 5.12 MHz, rises at the start of ph2 |
+| AVDD, DVDD, VSS | supply | | Analog supply, level-shifter and decimator supply, common ground |
+
+## Design
+
+The loop is x1 <- x1 + a1 (u - y) - g x2 and x2 <- x2 + a2 x1 - b2 y, with a1 = a2 = 0.25, b2 = 0.125 and g = 8e-4, in units of the 1.0 V reference. Cs1 (2 pF) takes the input in ph1 and the reference in ph2, so the ones-density does not depend on capacitor matching. The chopper around OTA1 flips once a period while the summing nodes are isolated, in the gap between the fall of ph1e and the rise of ph2.
+
+| Block | File | Contents |
+|---|---|---|
+| bias | spice/bias.spice | Mirrors from IBIAS, wide-swing cascode biases, VCMO = AVDD/2 from an rhigh string, VCMI (0.3 AVDD) from a pMOS follower trimmed by a slow error amplifier |
+| ota1 | spice/ota1.spice | Folded cascode, pMOS input, 160 uA tail, switched-capacitor CMFB |
+| ota2 | spice/ota2.spice | The same at about a third of the current |
+| integ1 | spice/integ1.spice | Cs1 4 x 0.5 pF, Ci1 16 x 0.5 pF, Cg 6.4 fF a side (cap_cmim), bottom-plate switches, two transmission-gate choppers, ota1 |
+| integ2 | spice/integ2.spice | Cs2 0.5 pF, Cd2 0.25 pF, Ci2 2 pF a side, bottom-plate switches, ota2 |
+| comparator | spice/comparator.spice | StrongARM latch strobed with ph1, buffered into a NAND SR latch |
+| clkgen | spice/clkgen.spice | Non-overlapping ph1 and ph2 with early phases, divide-by-two chopper phases, DAC select, strobe and DCLK |
+| levelshift | spice/levelshift.spice | Two channels from AVDD to DVDD, hv pull-downs into a cross-coupled lv latch |
+| modulator | spice/modulator.spice | The top level, with wire estimates between blocks |
+
+The summing-node switches of integ1 close on ph1e (to VCMI) and ph2e (to the summing node), so at the end of ph2 they open ahead of the DAC switches. The resonator costs a DC error of about 3.6e-4 of full scale, as the loop no longer has infinite gain at DC.
+
+## Benches
+
+| Bench | What it does | Figures |
+|---|---|---|
+| modulator | Whole modulator from a supply ramp at +0.5 V DC, 32 cycles of settling then 256 counted, bits read after the level shifter | density_error_pct, power_mw, cm_error_mv |
+| modulator_minus | The same at -0.8 V DC | density_error_pct, peak_swing_v (at the falling edges of ph1e and ph2e) |
+| settle | integ1 loaded by integ2, the largest step (u = +1, y = -1) in a ph2 that also reverses the chopper | error_uv at 80 ns against the output after a 400 ns hold, chop_error for information |
+| offset | integ1 alone, inputs shorted, REFP = REFN, drift over 256 cycles referred to the input | offset_uv, and offset_frozen_uv with the chopper held for information |
+| loops | AC loop gains of both OTAs in the ph2 configuration with their real loads (Middlebrook injection) | ota1_pm_deg, ota1_cm_pm_deg, ota2_pm_deg, ota2_cm_pm_deg |
+| bias_op, clkgen_phases, comparator_decision, levelshift_delay | Block benches, run by hand | Bias levels, phase timing, comparator delay, level-shifter delay |
+
+The modulator benches drive the inputs through 100 ohm and 1 nF, the reference through 10 ohm and 100 nF, IBIAS as 10 uA with 10 Mohm and 1 pF across it, and CLK through 100 ohm with 1 ns edges. The bitstream is read at the DVDD outputs, loaded by standard cells of the decimator's kind. `model/post.py` computes the figures of the modulator benches from the deck's waveforms, and `tests/test_measure.py` checks it on waveforms with known answers.
+
+## Run time
+
+CPU_TABLE
+
+## Tree
+
+| Folder | Holds |
+|---|---|
+| spice/ | One block a file |
+| benches/ | One ngspice deck a bench |
+| model/ | Measurement code of the benches (and later the modulator model) |
+| tests/ | Python tests, cases/ (inputs we write), fixtures/ (inputs from elsewhere), faults/ (planted faults) |
+| signoff/ | The configuration, the locked limits and the pending list |
+| doc/ | Design review table, failure notes |
