@@ -55,7 +55,7 @@ CDACNB DACNB VSS 150f
 
 * Start from zero charge, as at power-up. The divider and the latches have no reset and must
 * settle on their own within the two periods before the measurements.
-.tran 0.5n {t0+6.1*tper} uic
+.tran 0.5n {t0+6.1*tper} 0 5n uic
 .save v(CLK) v(PH1) v(PH1B) v(PH1E) v(PH1EB) v(PH2) v(PH2B) v(PH2E) v(PH2EB) v(CA) v(CAB) v(CB) v(CBB)
 + v(DACP) v(DACPB) v(DACN) v(DACNB) v(STROBE) v(BIT) v(BITD) v(DCLKD) v(FLOPQ) i(VAVDD) i(VAVDDCLK)
 

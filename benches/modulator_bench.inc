@@ -1,9 +1,9 @@
 * Whole modulator from a supply ramp: 32 cycles of settling, then 256 counted
 
-* The kit's MOS models stop with "timestep too small" at the first strobe at the default reltol.
-* Trapezoidal steps with a looser truncation tolerance run 2.4 times faster than gear and kept
-* x1 and x2 within 0.2 mV over the first cycles.
-.options method=trap reltol=1e-4 trtol=30
+* The kit's MOS models stop with "timestep too small" near the first strobes at the default
+* reltol, and with trapezoidal steps. Gear with a looser truncation tolerance runs about
+* 1.4 times faster than at the default trtol.
+.options method=gear reltol=1e-4 trtol=30
 
 .param ramp=1u
 .param start=1.5u

@@ -35,3 +35,7 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 ## Simulation time
 
 **Maximum step equal to the output step.** ngspice limits the internal step to the tran step unless a maximum is given, so the level-shifter bench took 49 s with a 0.02 ns step and the settle bench 80 s for 9 cycles. The benches now give a maximum step of their own (1 ns in settle, 5 ns in the modulator, 10 ns in offset), which moved the figures by less than 1 uV where it was compared.
+
+## Open
+
+**Chopper state error.** The settle bench reads a chopper state error of 1.3e-3 to 3.2e-3 per reversal over the four corners (schematic, settle runs at tt, ss_cold, ff_cold and ss_hot). The plan puts 1e-3 at about 9.6 dB of SQNR loss, so the SNDR row would miss once the model carries this figure. The finite gain of OTA1 explains only about 3e-4: the summing nodes' virtual-ground error flips sign at each reversal, which moves x1 by about 2 x1 / A with A near 75 dB. The rest is not found yet. It stands in the pending list.
