@@ -1,20 +1,17 @@
 * Whole modulator from a supply ramp: 32 cycles of settling, then 256 counted
 
-* The kit's MOS models stop with "timestep too small" near the first strobes at the default
-* reltol, and with trapezoidal steps. Gear with a looser truncation tolerance runs about
-* 1.4 times faster than at the default trtol.
-.options method=gear reltol=1e-4 trtol=30
+* The kit's MOS models stop with "timestep too small" at the start of a phase at the default
+* reltol, with trapezoidal steps, and now and then with trtol=30. Gear at reltol=1e-4 and the
+* default trtol ran through in every run made so far.
+.options method=gear reltol=1e-4
 
 .param ramp=1u
 .param start=1.5u
 .param period=195.3125n
-.param first={start+32*period}
-.param last={start+288*period}
 
-* supplies, ramped together with the reference and the input
-VAVDD avdd_src 0 PWL(0 0 {ramp} {vdd})
-RAVDD avdd_src avdd 0.5
-CAVDD avdd 0 10n
+* Supplies, ramped together with the reference and the input. AVDD is stiff: behind 0.5 ohm
+* ngspice stopped with "timestep too small" on node avdd within the first 50 cycles.
+VAVDD avdd 0 PWL(0 0 {ramp} {vdd})
 VDVDD dvdd_src 0 PWL(0 0 {ramp} {vddd})
 RDVDD dvdd_src dvdd 0.5
 CDVDD dvdd 0 10n
@@ -36,9 +33,9 @@ RINN vinn_src vinn 100
 CINN vinn 0 1n
 
 * bias current from AVDD, 10 Meg and 1 pF across it
-IBIAS avdd_src ibias PWL(0 0 {ramp} 10u)
-RBIAS avdd_src ibias 10Meg
-CBIAS avdd_src ibias 1p
+IBIAS avdd ibias PWL(0 0 {ramp} 10u)
+RBIAS avdd ibias 10Meg
+CBIAS avdd ibias 1p
 
 * clock after the ramp, 1 ns edges behind 100 ohm
 VCLK clk_src 0 PULSE(0 {vdd} {start} 1n 1n {period/2-1n} {period})
@@ -52,17 +49,10 @@ Xdclkload dclkbuf dclk dvdd 0 sg13g2_buf_1
 Cwbit bit 0 20f
 Cwdclk dclk 0 20f
 
-* Analog power over the counted cycles, AVDD (with the bias current) and the reference.
-* The sources are flat by then, so each power is its voltage times its mean current.
-.meas tran i_avdd avg i(vavdd) from={first} to={last}
-.meas tran i_refp avg i(vrefp) from={first} to={last}
-.meas tran i_refn avg i(vrefn) from={first} to={last}
-.meas tran power_mw param='(-vdd*i_avdd+abs(2.15*i_refp)+abs(1.15*i_refn))*1e3'
-
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(dclk) v(bit) v(xdut.ph1e) v(xdut.ph2e) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcmo) i(vavdd) i(vrefp) i(vrefn)
+save v(clk) v(dclk) v(bit) v(xdut.ph1e) v(xdut.ph2e) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcmo) v(avdd) v(refp_src) v(refn_src) i(vavdd) i(vrefp) i(vrefn)
 tran 5n 58u 0 5n
 let clk = v(clk)
 let dclk = v(dclk)
@@ -74,5 +64,10 @@ let x1n = v(xdut.x1n)
 let x2p = v(xdut.x2p)
 let x2n = v(xdut.x2n)
 let vcmo = v(xdut.vcmo)
-wrdata modulator.dat clk dclk bit ph1e ph2e x1p x1n x2p x2n vcmo
+
+* power delivered by each source, averaged over the counted cycles by model/post.py
+let pavdd = -v(avdd)*i(vavdd)
+let prefp = -v(refp_src)*i(vrefp)
+let prefn = -v(refn_src)*i(vrefn)
+wrdata modulator.dat clk dclk bit ph1e ph2e x1p x1n x2p x2n vcmo pavdd prefp prefn
 .endc

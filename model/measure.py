@@ -128,3 +128,18 @@ def cm_error(waves, instants):
         common = sample(waves["time"], (waves[positive] + waves[negative]) / 2, instants)
         worst = max(worst, float(np.max(np.abs(common - reference))))
     return worst
+
+
+def window_mean(time, value, start, stop):
+    """Time average of value over [start, stop], by the trapezoid rule on the simulator's own steps."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the averaging window lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (stop - start))
+
+
+def power(waves, start, stop):
+    """Analog power in watts: AVDD plus the reference, each source's mean delivered power."""
+    return sum(abs(window_mean(waves["time"], waves[name], start, stop)) for name in ("pavdd", "prefp", "prefn"))

@@ -5,9 +5,9 @@ import os
 import sys
 from pathlib import Path
 
-from .measure import MeasureError, bits, cm_error, cycle_starts, density_error_pct, peak_swing, read_wrdata, sampling_instants
+from .measure import MeasureError, bits, cm_error, cycle_starts, density_error_pct, peak_swing, power, read_wrdata, sampling_instants
 
-VECTORS = ["clk", "dclk", "bit", "ph1e", "ph2e", "x1p", "x1n", "x2p", "x2n", "vcmo"]
+VECTORS = ["clk", "dclk", "bit", "ph1e", "ph2e", "x1p", "x1n", "x2p", "x2n", "vcmo", "pavdd", "prefp", "prefn"]
 SETTLE_CYCLES = 32
 COUNTED_CYCLES = 256
 
@@ -15,8 +15,9 @@ COUNTED_CYCLES = 256
 def figures(path, u, avdd, dvdd):
     waves = read_wrdata(path, VECTORS)
     starts = cycle_starts(waves, avdd / 2)
-    if starts.size < SETTLE_CYCLES + COUNTED_CYCLES:
-        raise MeasureError(f"only {starts.size} clock cycles, {SETTLE_CYCLES + COUNTED_CYCLES} needed")
+    # The counted cycles end at the next rising edge, so one more edge is needed.
+    if starts.size < SETTLE_CYCLES + COUNTED_CYCLES + 1:
+        raise MeasureError(f"only {starts.size} clock edges, {SETTLE_CYCLES + COUNTED_CYCLES + 1} needed")
     stream = bits(waves, dvdd, SETTLE_CYCLES, COUNTED_CYCLES)
     instants = sampling_instants(waves, avdd, starts)
     at_settle = sampling_instants(waves, avdd, starts[SETTLE_CYCLES:SETTLE_CYCLES + 1])
@@ -25,6 +26,7 @@ def figures(path, u, avdd, dvdd):
         "density_error_pct": density_error_pct(stream, u),
         "peak_swing_v": peak_swing(waves, instants),
         "cm_error_mv": cm_error(waves, at_settle) * 1e3,
+        "power_mw": power(waves, starts[SETTLE_CYCLES], starts[SETTLE_CYCLES + COUNTED_CYCLES]) * 1e3,
     }
 
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model import post
-from model.measure import MeasureError, bits, crossings, density_error_pct, read_wrdata
+from model.measure import MeasureError, bits, crossings, density_error_pct, read_wrdata, window_mean
 
 PERIOD = 195.3e-9
 AVDD = 3.3
@@ -20,11 +20,11 @@ def square(time, start, rise, fall, level):
     return np.where((time >= start) & (phase >= rise) & (phase < fall), level, 0.0)
 
 
-def waveforms(stream, swing1=None, swing2=None, common1=0.0, common2=0.0, spike=0.0):
+def waveforms(stream, swing1=None, swing2=None, common1=0.0, common2=0.0, spike=0.0, supply=(1.5e-3, 0.1e-3, -0.05e-3)):
     """Bench waveforms of len(stream) cycles: the bit of cycle k is set just after ph1 of k rises."""
     cycles = len(stream)
     start = 1e-6
-    time = np.arange(0, start + (cycles + 1) * PERIOD, 1e-9)
+    time = np.arange(0, start + (cycles + 1.2) * PERIOD, 1e-9)
     index = np.clip(((time - start) // PERIOD).astype(int), 0, cycles - 1)
     phase = np.mod(time - start, PERIOD)
     level = np.array(stream)[index]
@@ -39,6 +39,9 @@ def waveforms(stream, swing1=None, swing2=None, common1=0.0, common2=0.0, spike=
         "ph1e": square(time, start, 1e-9, PERIOD / 2 - 4e-9, AVDD),
         "ph2e": square(time, start, PERIOD / 2 + 2e-9, PERIOD - 4e-9, AVDD),
         "vcmo": np.full_like(time, AVDD / 2),
+        "pavdd": np.full_like(time, supply[0]),
+        "prefp": np.full_like(time, supply[1]),
+        "prefn": np.full_like(time, supply[2]),
     }
     for name, swing, common in (("x1", swing1, common1), ("x2", swing2, common2)):
         difference = np.zeros_like(time) if swing is None else np.array(swing)[index] * (time >= start)
@@ -145,7 +148,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_truncated_run_fails(tmp_path):
     short = waveforms([0, 1] * 100)
-    with pytest.raises(MeasureError, match="cycles"):
+    with pytest.raises(MeasureError, match="clock edges"):
         run(tmp_path, short, 0.0)
 
 
@@ -170,5 +173,28 @@ def test_command_prints_figures(tmp_path, capsys):
     path = write(tmp_path / "modulator.dat", waveforms([0] * 32 + pattern(0.75, 256) + [1] * 4))
     assert post.main(["--input", "0.5", "--avdd", "3.3", "--dvdd", "1.2", str(path)]) == 0
     printed = capsys.readouterr().out
-    for name in ("density_error_pct", "peak_swing_v", "cm_error_mv"):
+    for name in ("density_error_pct", "peak_swing_v", "cm_error_mv", "power_mw"):
         assert f"{name} = " in printed
+
+
+def test_power_of_known_sources(tmp_path):
+    stream = [0] * 32 + pattern(0.75, 256) + [1] * 4
+    found = run(tmp_path, waveforms(stream), 0.5)
+    # AVDD and both reference pins, a sinking pin counted by its magnitude
+    assert found["power_mw"] == pytest.approx(1.65, rel=1e-6)
+
+
+def test_power_ignores_the_settling_cycles(tmp_path):
+    stream = [0] * 32 + pattern(0.75, 256) + [1] * 4
+    waves = waveforms(stream)
+    waves["pavdd"] = np.where(waves["time"] < 1e-6 + 32 * PERIOD - 5e-9, 9e-3, waves["pavdd"])
+    assert run(tmp_path, waves, 0.5)["power_mw"] == pytest.approx(1.65, rel=1e-6)
+
+
+def test_window_mean_weights_by_time():
+    # Dense samples on a short high part would pull a plain sample mean up to about 0.9.
+    time = np.concatenate([np.linspace(0, 0.1, 1001), np.linspace(0.2, 1.0, 5)])
+    value = np.where(time <= 0.1, 1.0, 0.0)
+    assert window_mean(time, value, 0.0, 1.0) == pytest.approx(0.15, abs=1e-9)
+    with pytest.raises(MeasureError):
+        window_mean(time, value, 0.5, 1.5)

@@ -46,7 +46,7 @@ The loop is x1 <- x1 + a1 (u - y) - g x2 and x2 <- x2 + a2 x1 - b2 y, with a1 = 
 
 | Block | File | Contents |
 |---|---|---|
-| bias | spice/bias.spice | Mirrors from IBIAS, wide-swing cascode biases, VCMO = AVDD/2 from an rhigh string, VCMI (0.3 AVDD) from a pMOS follower trimmed by a slow error amplifier |
+| bias | spice/bias.spice | Mirrors from IBIAS, wide-swing cascode biases, VCMO = AVDD/2 from an rhigh string, VCMI (0.3 AVDD, so 0.99 V at 3.3 V) from a pMOS follower trimmed by a slow error amplifier |
 | ota1 | spice/ota1.spice | Folded cascode, pMOS input, 160 uA tail, switched-capacitor CMFB |
 | ota2 | spice/ota2.spice | The same at about a third of the current |
 | integ1 | spice/integ1.spice | Cs1 4 x 0.5 pF, Ci1 16 x 0.5 pF, Cg 6.4 fF a side (cap_cmim), bottom-plate switches, two transmission-gate choppers, ota1 |
@@ -56,7 +56,9 @@ The loop is x1 <- x1 + a1 (u - y) - g x2 and x2 <- x2 + a2 x1 - b2 y, with a1 = 
 | levelshift | spice/levelshift.spice | Two channels from AVDD to DVDD, hv pull-downs into a cross-coupled lv latch |
 | modulator | spice/modulator.spice | The top level, with wire estimates between blocks |
 
-The summing-node switches of integ1 close on ph1e (to VCMI) and ph2e (to the summing node), so at the end of ph2 they open ahead of the DAC switches. The resonator costs a DC error of about 3.6e-4 of full scale, as the loop no longer has infinite gain at DC.
+The summing-node switches of integ1 close on ph1e (to VCMI) and ph2e (to the summing node), so at the end of ph2 they open ahead of the DAC switches and the DAC's injection stays on the floating right plate. They are 3.6 um wide, an RC of about 1.2 ns with Cs1, because 1.8 um missed the settle row at ss_hot. VCMI follows the supply at 0.3 AVDD (0.90 V at 3.0 V, 1.08 V at 3.6 V) rather than sitting at a fixed 1.0 V, which keeps the pMOS input pair in saturation at ss_cold. The resonator costs a DC error of about 3.6e-4 of full scale, as the loop no longer has infinite gain at DC.
+
+No block has a self-biased loop, so none needs a start-up circuit. The feedback loops are the two OTAs' differential and common-mode loops, whose phase margins are rows of the specification, and the VCMI regulator, whose margin the loops bench prints for information.
 
 ## Benches
 

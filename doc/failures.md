@@ -12,9 +12,27 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 
 **Operating point of the clock bench.** clkgen with the comparator, the level shifter and a flip-flop stopped with "Transient op failed, timestep too small" after gmin and source stepping, while clkgen alone converged. The bench now starts from zero charge with uic, as at power-up, which also exercises the divider without a reset.
 
-**Chopper flipped too early.** Clocked from the early ph1 node inside clkgen, the falling chopper phase left 90 % at the moment PH1E reached 10 %, a margin of -0.02 ns. The divider is now clocked from the loaded PH1E net, which gives +0.36 ns at ff_cold.
+**Chopper flipped too early.** In the first clkgen the divider was clocked from an early ph1 node inside the block, and the falling chopper phase left 90 % at the moment PH1E reached 10 %, a margin of -0.02 ns. The chopper must wait for the loaded PH1E net. The present divider is clocked from the late ph1 drivers, and the chopper starts 2.2 ns after PH1E at ff_cold.
 
-**Early fall too short.** With one delay cell PH1E fell only 1.2 ns ahead of PH1 at ff_cold. Two cells give 2.6 ns at ff_cold and 4.2 ns at ss_cold.
+**Too slow to simulate.** The first clkgen made its gaps with chains of long-L inverters charging cap_cmim, 168 transistors in all. Alone with its loads it cost 7.9 s of CPU a clock cycle, nearly all of it in the cascade of slow events after each CLK edge, and the whole modulator inherits every one of those time points. It was rewritten around a NOR non-overlap generator whose gap comes from a weak long-L inverter on the other phase's complement, with the early phase taken straight off the NOR. It has 102 transistors and costs 2.2 s a cycle with the same loads.
+
+**Gap too short in the new generator.** The first try gave 1.29 ns of non-overlap at tt and 1.68 ns between the complements at ff_cold with a 10 um gap device. It is now 14 um long, which gives 2.39 ns at ff_cold.
+
+**Chopper complements overlapping.** The chopper NORs turned on so fast that CAB and CBB overlapped within 0.17 ns at tt. Weak series pMOS (0.5/0.8 um) now give 0.64 ns at ff_cold.
+
+**A parameter named ln.** ngspice read a subcircuit parameter called `ln` as its logarithm function and stopped with a formula error. The parameters are now `lnmos` and `lpmos`.
+
+## Bias and OTAs
+
+**Folding sinks in triode.** VBNC was set too low, so the folding nodes sat at 0.265 V against a saturation voltage of 0.28 V and the OTA gain was 62.5 dB. The VBNC diode is now 1u/4u, which puts the folding nodes at 0.5 V and the gain at 76 dB.
+
+**Plain follower for VCMI.** A pMOS follower alone moved 37 mV for 15 uA of sampling current, and its level spread from 0.93 to 1.33 V over the corners with the pMOS threshold and the rhigh corner. A slow error amplifier now trims the follower's gate to 0.3 AVDD from the VCMO string.
+
+**Error amplifier output near ground at ss_cold.** The follower gate sat near 0.13 V, the amplifier's nMOS load went into triode and VCMI moved 9.7 mV under load. A wide nMOS load (4u/2u, in weak inversion) brought it to 1.6 mV in the loops bench.
+
+**VCMI regulator integrating the sampling spikes.** With a fast error amplifier VCMI stepped 7 mV between the ends of ph1 and ph2. The amplifier now runs at about 1 uA with 4 pF on its output, and the step is 1.1 mV.
+
+**No operating point in the loops bench.** With the DC chokes of both common-mode loops in the deck, the operating point went to NaN after a failed transient start. The bench sets .nodeset on the outputs and the CM sense nodes.
 
 ## Integrators
 
@@ -26,15 +44,19 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 
 **Slow settling through the left-plate switches.** The first settle figure was 180 uV at tt because the left-plate transmission gates (3 um and 9 um) and the summing switch made the series RC with Cs1 too slow. The gates are now 6 um and 18 um, and the figure is 6 uV at tt.
 
+**Settling missed at ss_hot.** With summing-node switches of 1.8 um (2.5 ns with Cs1) the settle figure was 381 uV at ss_hot. After the ph2 feedthrough step the Cs1 right plate recharges through that switch, which put a second time constant of about 8 ns into the settling. The four summing-node switches are now 3.6 um, and settle reads 45 uV at ss_hot. The offset bench was rerun with two mismatch samples to check the extra charge (-1.6 and 3.3 uV).
+
 **DAC switch injection on the summing node.** With the summing-node switch on PH2, the injection of the DAC switches reached the summing node and x1 drifted by -0.38 mV a cycle with no charge to integrate. The summing-node switch now runs on PH2E, so it opens first and the DAC injection lands on the floating right plate. The drift fell to between -10 and -35 uV a cycle, though other changes went in at the same time.
 
 ## Whole modulator
 
-**Timestep too small at the first strobe.** At ngspice's default reltol of 1e-3 the whole modulator stopped with "timestep too small" 6.6 ns after the first clock edge, whatever the supply impedance, gmin or iteration limit. With reltol=1e-4 it runs through. All benches now set reltol=1e-4.
+**Timestep too small at the start of a phase.** At ngspice's default reltol of 1e-3 the whole modulator stopped with "timestep too small" 6.6 ns after the first clock edge, whatever the supply impedance, gmin, rshunt or iteration limit. With gear at reltol=1e-4 it runs through. All benches now set reltol=1e-4. The stops named whichever node had a stiff source (avdd behind 0.5 ohm, then refp, vinp or dvdd once AVDD was made stiff), and they came back with the same cause when the model capacitors or the bench's decoupling were taken out, so those were not the cause. Every stop fell at the start of a phase, as the clock generator's slow gap node released the next phase. The modulator benches now feed AVDD straight from its source.
 
 ## Simulation time
 
-**Maximum step equal to the output step.** ngspice limits the internal step to the tran step unless a maximum is given, so the level-shifter bench took 49 s with a 0.02 ns step and the settle bench 80 s for 9 cycles. The benches now give a maximum step of their own (1 ns in settle, 5 ns in the modulator, 10 ns in offset), which moved the figures by less than 1 uV where it was compared.
+**Maximum step equal to the output step.** ngspice limits the internal step to the tran step unless a maximum is given, so the level-shifter bench took 49 s with a 0.02 ns step and the settle bench 80 s for 9 cycles. The benches now give a maximum step of their own (1 ns in settle, 5 ns in the modulator and the clock bench, 10 ns in offset), which moved the figures by less than 1 uV where it was compared.
+
+**Whole modulator over an hour a run.** With gear at reltol=1e-4 the first modulator took 15 to 20 s of CPU a clock cycle, so 288 cycles came to well over an hour. The leaner clock generator brings it to about 10 s a cycle at tt (a 20-cycle run). A looser truncation tolerance (trtol=30) gave about 6 s a cycle, and trapezoidal steps less still, but both stopped with "timestep too small" at the start of a phase in some runs (tt after 16 to 42 cycles, ff_cold after 82 to 88), so the benches keep the default. KLU and pivrel=0.01 did not cure those stops. At ss_cold a run takes over 40 minutes.
 
 ## Open
 
