@@ -27,7 +27,8 @@ First review
      - serious
      - Cs1 = 2 pF, Ci1 = 8 pF, Cg scaled with them, tail 160 uA. Slewing is budgeted as
        (Ci1 + CL) times the output change over half the tail, about 64 ns in all.
-     - settle row at every corner (bench settle)
+     - settle row at every corner (bench settle): 45 uV at ss_hot, at most 1.1 uV elsewhere, in
+       the local CI run on the schematic
    * - 2
      - A noise figure read from the model's bitstream would contain quantization noise.
      - 8.8 uVrms of thermal noise added to the ideal loop reads 17.3 uVrms in band with shorted
@@ -44,7 +45,8 @@ First review
      - Integ2's output scale is halved (a2 = 0.25, b2 = 0.125, Ci2 = 2 pF) and g doubled to 8e-4,
        which leaves the bitstream unchanged. Swings are budgeted over both first decisions and a
        20 mV comparator offset.
-     - overload_minus row (bench modulator_minus, tt, from a supply ramp)
+     - overload_minus row (bench modulator_minus, tt, from a supply ramp): 0.73 V in the local CI
+       run on the schematic, and 0.77 V in a run at ss_cold
    * - 4
      - The overload figure would have read the feedthrough spike of ph2.
      - At -0.8 V with y = +1, x1 jumps about 1.2 V through Ci1 at the start of ph2 before OTA1
@@ -67,8 +69,10 @@ First review
      - moderate
      - An offset budget. The summing-node switches are sized for 2 to 3 ns RC with Cs1, the ph1e
        and ph2 switches on that node are equal, and the offset bench also prints the drift with
-       the chopper frozen.
-     - offset row (bench offset, 20 samples at tt)
+       the chopper frozen. The circuit closes that switch on ph2e, and it is 3.6 um (about
+       1.2 ns) because the settle row missed at ss_hot with 2.5 ns.
+     - offset row (bench offset, 20 samples at tt): -3.6 to +4.1 uV at 3 sigma in the local CI
+       run on the schematic
    * - 7
      - The sinc3 word format contradicted itself, and the first words after reset are partial.
      - With 0 or 1 inputs the word runs from 0 to 0x200000, which offset binary would read as 0 V

@@ -13,9 +13,29 @@ CLK --> [clkgen: ph1, ph1e, ph2, ph2e, chopper phases, DAC select, strobe, DCLK]
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one local run of `.ci/run` on a clean clone (`signoff run signoff/gulchop.toml`, 2026-12-21), on the schematic with estimated wire loads and junction areas. No block is drawn yet, so nothing is extracted. Each row holds at every corner (tt, ss_hot, ff_cold, ss_cold) unless it names one.
 
-Every figure above comes from ngspice on the schematic (estimated wire loads and junction areas, no layout yet). Rows of the model, the decimator and its flow are open because those parts are not built yet. `signoff/pending` lists every open item with its reason, and CI prints it.
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Ones-density error at +0.5 V DC, 256 cycles after 32 | at most 1 % | 0.39 % | tt and ss_hot (0 % at ff_cold and ss_cold) |
+| Ones-density error at -0.8 V DC, tt | at most 1.5 % | 0.23 % | tt |
+| Peak integrator output at -0.8 V DC, at the sampling instants, tt | at most 1.2 V | 0.73 V | tt |
+| Start-up, OTA output common mode against VCMO at cycle 32 | at most 50 mV | 34.8 mV | ff_cold |
+| Analog power, AVDD and reference, tt | at most 2.4 mW | 1.89 mW | tt |
+| Settling of integ1 with integ2 as load, 80 ns after a 0.5 V step with a chopper reversal | at most 200 uV | 45 uV | ss_hot (0.08 to 1.1 uV elsewhere) |
+| Residual offset of integ1, mean +/- 3 sigma of 20 mismatch samples | within +/-150 uV | -3.6 to +4.1 uV | tt |
+| OTA1 differential / common-mode phase margin | at least 60 / 45 deg | 105 / 102 deg | ff_cold |
+| OTA2 differential / common-mode phase margin | at least 60 / 45 deg | 89 / 91 deg | ff_cold, ss_hot |
+| Peak SNDR, noise, model against transistors | 85 dB, 15 uVrms, 1 % | not built | the model |
+| Decimator bench, reset test, flow | 0 failures, 0 unknowns, no violation or negative slack | not built | the decimator |
+
+The offset stretch row (within +/-50 uV) is met too. The settle bench also prints the chopper state error per reversal for information: 1.3e-3 to 3.2e-3 over the corners, which is more than the plan allows for the SNDR row (see `doc/failures.md`). With the chopper held, the offset bench reads -4.2 to +2.5 mV over the same samples, so chopping takes about three orders of magnitude off the offset.
+
+![Modulator at tt](doc/modulator_tt.png)
+
+The plot shows the tt run of the modulator bench above: the integrator outputs at the sampling instants, and the running ones-density of the counted cycles against the ideal 0.75. `model/plot.py` made it from that run's waveforms, and `make` makes the same plot under build/.
+
+Rows of the model, the decimator and its flow are open because those parts are not built yet. `signoff/pending` lists every open item with its reason, and CI prints it.
 
 ## Set-up
 
@@ -75,7 +95,21 @@ The modulator benches drive the inputs through 100 ohm and 1 nF, the reference t
 
 ## Run time
 
-CPU_TABLE
+One run of each bench, single-threaded, at tt and at ss_cold. The modulator rows at tt and ss_cold come from the local `.ci/run` above, where eight runs shared eight cores; the other figures come from runs made by hand while designing, on the same machine under a similar load.
+
+| Bench | tt | ss_cold |
+|---|---|---|
+| modulator | 46 min | 64 min |
+| modulator_minus | 43 min | 68 min |
+| settle | 38 s | 60 s |
+| offset (one sample) | 4.8 min | 5.8 min |
+| loops | 4.4 s | 5.6 s |
+| bias_op | 25 to 32 s | 55 s |
+| clkgen_phases | 30 s | 30 s |
+| comparator_decision | 44 s | 49 s |
+| levelshift_delay | 6.5 s | 6.0 s |
+
+The whole `.ci/run` took 80 minutes of wall time on 8 cores and 367 CPU minutes, against the 150 CPU minutes that the plan estimated for the finished project and the 30 minutes that CI aims at. It is 50 minutes over that aim before the model, the decimator and its flow are added. Each whole-modulator run takes 10 to 13 s of CPU a clock cycle for its 288 cycles, and the slowest (ss_cold) sets the wall time. On a 2-core machine the same work would take about three hours, past CI's limit.
 
 ## Tree
 

@@ -50,13 +50,13 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 
 ## Whole modulator
 
-**Timestep too small at the start of a phase.** At ngspice's default reltol of 1e-3 the whole modulator stopped with "timestep too small" 6.6 ns after the first clock edge, whatever the supply impedance, gmin, rshunt or iteration limit. With gear at reltol=1e-4 it runs through. All benches now set reltol=1e-4. The stops named whichever node had a stiff source (avdd behind 0.5 ohm, then refp, vinp or dvdd once AVDD was made stiff), and they came back with the same cause when the model capacitors or the bench's decoupling were taken out, so those were not the cause. Every stop fell at the start of a phase, as the clock generator's slow gap node released the next phase. The modulator benches now feed AVDD straight from its source.
+**Timestep too small at the start of a phase.** At ngspice's default reltol of 1e-3 the whole modulator stopped with "timestep too small" 6.6 ns after the first clock edge, whatever the supply impedance, gmin, rshunt or iteration limit. With gear at reltol=1e-4 it runs through. All benches now set reltol=1e-4. The stops named whichever node had a stiff source (avdd behind 0.5 ohm, then refp, vinp or dvdd once AVDD was made stiff), and they came back with the same cause when the model capacitors or the bench's decoupling were taken out, so those were not the cause. With the present clock generator every stop fell at the start of a phase, as its slow gap node released the next phase. The modulator benches now feed AVDD straight from its source.
 
 ## Simulation time
 
 **Maximum step equal to the output step.** ngspice limits the internal step to the tran step unless a maximum is given, so the level-shifter bench took 49 s with a 0.02 ns step and the settle bench 80 s for 9 cycles. The benches now give a maximum step of their own (1 ns in settle, 5 ns in the modulator and the clock bench, 10 ns in offset), which moved the figures by less than 1 uV where it was compared.
 
-**Whole modulator over an hour a run.** With gear at reltol=1e-4 the first modulator took 15 to 20 s of CPU a clock cycle, so 288 cycles came to well over an hour. The leaner clock generator brings it to about 10 s a cycle at tt (a 20-cycle run). A looser truncation tolerance (trtol=30) gave about 6 s a cycle, and trapezoidal steps less still, but both stopped with "timestep too small" at the start of a phase in some runs (tt after 16 to 42 cycles, ff_cold after 82 to 88), so the benches keep the default. KLU and pivrel=0.01 did not cure those stops. At ss_cold a run takes over 40 minutes.
+**Whole modulator over an hour a run.** With gear at reltol=1e-4 the first modulator took 15 to 20 s of CPU a clock cycle, so 288 cycles came to well over an hour. The leaner clock generator brings it to about 10 s a cycle at tt (a 20-cycle run). A looser truncation tolerance (trtol=30) gave about 6 s a cycle, and trapezoidal steps less still, but both stopped with "timestep too small" at the start of a phase in some runs (tt after 16 to 42 cycles, ff_cold after 82 to 88), so the benches keep the default. KLU and pivrel=0.01 did not cure those stops. A whole run takes 46 minutes at tt and 64 minutes at ss_cold.
 
 ## Open
 
