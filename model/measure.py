@@ -141,5 +141,12 @@ def window_mean(time, value, start, stop):
 
 
 def power(waves, start, stop):
-    """Analog power in watts: AVDD plus the reference, each source's mean delivered power."""
-    return sum(abs(window_mean(waves["time"], waves[name], start, stop)) for name in ("pavdd", "prefp", "prefn"))
+    """Analog power in watts: AVDD's mean delivered power plus each reference pin's by magnitude.
+
+    A reference pin may sink on average, so it counts by magnitude. AVDD must deliver, so a negative
+    mean there is a sign error in the deck and fails.
+    """
+    supply = window_mean(waves["time"], waves["pavdd"], start, stop)
+    if supply <= 0:
+        raise MeasureError(f"AVDD delivers {supply:.3g} W on average, so its power is read with the wrong sign")
+    return supply + sum(abs(window_mean(waves["time"], waves[name], start, stop)) for name in ("prefp", "prefn"))

@@ -198,3 +198,9 @@ def test_window_mean_weights_by_time():
     assert window_mean(time, value, 0.0, 1.0) == pytest.approx(0.15, abs=1e-9)
     with pytest.raises(MeasureError):
         window_mean(time, value, 0.5, 1.5)
+
+
+def test_power_with_flipped_supply_sign_fails(tmp_path):
+    stream = [0] * 32 + pattern(0.75, 256) + [1] * 4
+    with pytest.raises(MeasureError, match="sign"):
+        run(tmp_path, waveforms(stream, supply=(-1.5e-3, 0.1e-3, -0.05e-3)), 0.5)

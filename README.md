@@ -13,7 +13,7 @@ CLK --> [clkgen: ph1, ph1e, ph2, ph2e, chopper phases, DAC select, strobe, DCLK]
 
 ## Results
 
-The figures below come from one local run of `.ci/run` on a clean clone (`signoff run signoff/gulchop.toml`, 2026-12-21), on the schematic with estimated wire loads and junction areas. No block is drawn yet, so nothing is extracted. Each row holds at every corner (tt, ss_hot, ff_cold, ss_cold) unless it names one.
+The figures below come from one local run of `.ci/run` on a clean clone (`signoff run signoff/gulchop.toml`, 2026-12-21), on the schematic with estimated wire loads and junction areas. No block is drawn yet, so nothing is extracted. Since that run the power figure refuses a negative AVDD power instead of taking its magnitude; rerun by hand on that run's tt waveforms, it still reads 1.89 mW. Each row holds at every corner (tt, ss_hot, ff_cold, ss_cold) unless it names one.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
