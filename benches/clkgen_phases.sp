@@ -30,7 +30,7 @@ RINN INN_SRC INN 5k
 CINP INP VSS 2p
 CINN INN VSS 2p
 
-XDUT AVDDCLK VSS CLK BIT PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CA CAB CB CBB DACP DACPB DACN DACNB STROBE DCLK clkgen
+XDUT AVDDCLK VSS CLK BIT PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CA CAB CB CBB CAO CAOB CBO CBOB DACP DACPB DACN DACNB STROBE DCLK clkgen
 XCMP AVDD VSS INP INN STROBE BIT BITB comparator
 XLS AVDD DVDD VSS BIT DCLK BITD DCLKD levelshift
 XFLOP FLOPQ FLOPQN DCLKD BITD DVDD DVDD VSS sg13g2_dfrbp_1
@@ -44,10 +44,15 @@ CPH2 PH2 VSS 300f
 CPH2B PH2B VSS 300f
 CPH2E PH2E VSS 300f
 CPH2EB PH2EB VSS 300f
-CCA CA VSS 150f
-CCAB CAB VSS 150f
-CCB CB VSS 150f
-CCBB CBB VSS 150f
+* input chopper gates, then the output chopper's wider gates
+CCA CA VSS 30f
+CCAB CAB VSS 30f
+CCB CB VSS 30f
+CCBB CBB VSS 30f
+CCAO CAO VSS 120f
+CCAOB CAOB VSS 120f
+CCBO CBO VSS 120f
+CCBOB CBOB VSS 120f
 CDACP DACP VSS 150f
 CDACPB DACPB VSS 150f
 CDACN DACN VSS 150f
@@ -56,7 +61,7 @@ CDACNB DACNB VSS 150f
 * Start from zero charge, as at power-up. The divider and the latches have no reset and must
 * settle on their own within the two periods before the measurements.
 .tran 0.5n {t0+6.1*tper} 0 5n uic
-.save v(CLK) v(PH1) v(PH1B) v(PH1E) v(PH1EB) v(PH2) v(PH2B) v(PH2E) v(PH2EB) v(CA) v(CAB) v(CB) v(CBB)
+.save v(CLK) v(PH1) v(PH1B) v(PH1E) v(PH1EB) v(PH2) v(PH2B) v(PH2E) v(PH2EB) v(CA) v(CAB) v(CB) v(CBB) v(CAO) v(CAOB) v(CBO) v(CBOB) v(XDUT.HOLD) v(XDUT.LATE1)
 + v(DACP) v(DACPB) v(DACN) v(DACNB) v(STROBE) v(BIT) v(BITD) v(DCLKD) v(FLOPQ) i(VAVDD) i(VAVDDCLK)
 
 * Non-overlap in ns, each switch counted off below 10 % (nMOS gate) or above 90 % (pMOS gate) of AVDD.
@@ -192,6 +197,72 @@ CDACNB DACNB VSS 150f
 .meas tran chop_before_ph2_ns PARAM='min(min(chopbefore2,chopbefore3),chopbefore4)'
 .meas tran nonoverlap_ca_cb_ns PARAM='min(min(chopgap2,chopgap3),chopgap4)'
 .meas tran nonoverlap_cab_cbb_ns PARAM='min(min(chopgapb2,chopgapb3),chopgapb4)'
+
+* Output chopper against the input chopper: its break lags the input break (50 % crossings,
+* true phases and complements) and both remake before PH2E rises. Earlier of the two edges, as above.
+.meas tran ihalf2 WHEN v(CA)='vdd/2' FALL=1 TD={t0+2*tper+0.25*tper}
+.meas tran jhalf2 WHEN v(CB)='vdd/2' FALL=1 TD={t0+2*tper+0.25*tper}
+.meas tran ohalf2 WHEN v(CAO)='vdd/2' FALL=1 TD={t0+2*tper+0.25*tper}
+.meas tran qhalf2 WHEN v(CBO)='vdd/2' FALL=1 TD={t0+2*tper+0.25*tper}
+.meas tran ibhalf2 WHEN v(CAB)='vdd/2' RISE=1 TD={t0+2*tper+0.25*tper}
+.meas tran jbhalf2 WHEN v(CBB)='vdd/2' RISE=1 TD={t0+2*tper+0.25*tper}
+.meas tran obhalf2 WHEN v(CAOB)='vdd/2' RISE=1 TD={t0+2*tper+0.25*tper}
+.meas tran qbhalf2 WHEN v(CBOB)='vdd/2' RISE=1 TD={t0+2*tper+0.25*tper}
+.meas tran lag2 PARAM='(min(ohalf2,qhalf2)-min(ihalf2,jhalf2))*1e9'
+.meas tran lagb2 PARAM='(min(obhalf2,qbhalf2)-min(ibhalf2,jbhalf2))*1e9'
+.meas tran oarrive2 WHEN v(CAO)='0.9*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
+.meas tran qarrive2 WHEN v(CBO)='0.9*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
+.meas tran obarrive2 WHEN v(CAOB)='0.1*vdd' FALL=1 TD={t0+2*tper+0.25*tper}
+.meas tran qbarrive2 WHEN v(CBOB)='0.1*vdd' FALL=1 TD={t0+2*tper+0.25*tper}
+.meas tran ph2eup2 WHEN v(PH2E)='0.1*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
+.meas tran inbefore2 PARAM='(ph2eup2-min(aarrive2,barrive2))*1e9'
+.meas tran outbefore2 PARAM='(ph2eup2-max(min(oarrive2,qarrive2),min(obarrive2,qbarrive2)))*1e9'
+.meas tran ihalf3 WHEN v(CA)='vdd/2' FALL=1 TD={t0+3*tper+0.25*tper}
+.meas tran jhalf3 WHEN v(CB)='vdd/2' FALL=1 TD={t0+3*tper+0.25*tper}
+.meas tran ohalf3 WHEN v(CAO)='vdd/2' FALL=1 TD={t0+3*tper+0.25*tper}
+.meas tran qhalf3 WHEN v(CBO)='vdd/2' FALL=1 TD={t0+3*tper+0.25*tper}
+.meas tran ibhalf3 WHEN v(CAB)='vdd/2' RISE=1 TD={t0+3*tper+0.25*tper}
+.meas tran jbhalf3 WHEN v(CBB)='vdd/2' RISE=1 TD={t0+3*tper+0.25*tper}
+.meas tran obhalf3 WHEN v(CAOB)='vdd/2' RISE=1 TD={t0+3*tper+0.25*tper}
+.meas tran qbhalf3 WHEN v(CBOB)='vdd/2' RISE=1 TD={t0+3*tper+0.25*tper}
+.meas tran lag3 PARAM='(min(ohalf3,qhalf3)-min(ihalf3,jhalf3))*1e9'
+.meas tran lagb3 PARAM='(min(obhalf3,qbhalf3)-min(ibhalf3,jbhalf3))*1e9'
+.meas tran oarrive3 WHEN v(CAO)='0.9*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
+.meas tran qarrive3 WHEN v(CBO)='0.9*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
+.meas tran obarrive3 WHEN v(CAOB)='0.1*vdd' FALL=1 TD={t0+3*tper+0.25*tper}
+.meas tran qbarrive3 WHEN v(CBOB)='0.1*vdd' FALL=1 TD={t0+3*tper+0.25*tper}
+.meas tran ph2eup3 WHEN v(PH2E)='0.1*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
+.meas tran inbefore3 PARAM='(ph2eup3-min(aarrive3,barrive3))*1e9'
+.meas tran outbefore3 PARAM='(ph2eup3-max(min(oarrive3,qarrive3),min(obarrive3,qbarrive3)))*1e9'
+.meas tran ihalf4 WHEN v(CA)='vdd/2' FALL=1 TD={t0+4*tper+0.25*tper}
+.meas tran jhalf4 WHEN v(CB)='vdd/2' FALL=1 TD={t0+4*tper+0.25*tper}
+.meas tran ohalf4 WHEN v(CAO)='vdd/2' FALL=1 TD={t0+4*tper+0.25*tper}
+.meas tran qhalf4 WHEN v(CBO)='vdd/2' FALL=1 TD={t0+4*tper+0.25*tper}
+.meas tran ibhalf4 WHEN v(CAB)='vdd/2' RISE=1 TD={t0+4*tper+0.25*tper}
+.meas tran jbhalf4 WHEN v(CBB)='vdd/2' RISE=1 TD={t0+4*tper+0.25*tper}
+.meas tran obhalf4 WHEN v(CAOB)='vdd/2' RISE=1 TD={t0+4*tper+0.25*tper}
+.meas tran qbhalf4 WHEN v(CBOB)='vdd/2' RISE=1 TD={t0+4*tper+0.25*tper}
+.meas tran lag4 PARAM='(min(ohalf4,qhalf4)-min(ihalf4,jhalf4))*1e9'
+.meas tran lagb4 PARAM='(min(obhalf4,qbhalf4)-min(ibhalf4,jbhalf4))*1e9'
+.meas tran oarrive4 WHEN v(CAO)='0.9*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
+.meas tran qarrive4 WHEN v(CBO)='0.9*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
+.meas tran obarrive4 WHEN v(CAOB)='0.1*vdd' FALL=1 TD={t0+4*tper+0.25*tper}
+.meas tran qbarrive4 WHEN v(CBOB)='0.1*vdd' FALL=1 TD={t0+4*tper+0.25*tper}
+.meas tran ph2eup4 WHEN v(PH2E)='0.1*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
+.meas tran inbefore4 PARAM='(ph2eup4-min(aarrive4,barrive4))*1e9'
+.meas tran outbefore4 PARAM='(ph2eup4-max(min(oarrive4,qarrive4),min(obarrive4,qbarrive4)))*1e9'
+.meas tran output_lag_min_ns PARAM='min(min(min(lag2,lag3),lag4),min(min(lagb2,lagb3),lagb4))'
+.meas tran output_lag_max_ns PARAM='max(max(max(lag2,lag3),lag4),max(max(lagb2,lagb3),lagb4))'
+.meas tran chop_before_ph2e_ns PARAM='min(min(inbefore2,inbefore3),inbefore4)'
+.meas tran output_chop_before_ph2e_ns PARAM='min(min(outbefore2,outbefore3),outbefore4)'
+
+* Divider master node, which floats while LATE1 is low: its change over most of the float in
+* periods 3 and 4, one with it high and one low. At the hot corners this is the leakage run.
+.meas tran hold3_early FIND v(XDUT.HOLD) AT={t0+3.5*tper+10n}
+.meas tran hold3_late FIND v(XDUT.HOLD) AT={t0+4*tper-2n}
+.meas tran hold4_early FIND v(XDUT.HOLD) AT={t0+4.5*tper+10n}
+.meas tran hold4_late FIND v(XDUT.HOLD) AT={t0+5*tper-2n}
+.meas tran hold_droop_mv PARAM='max(abs(hold3_late-hold3_early),abs(hold4_late-hold4_early))*1e3'
 
 * chopper state in ph2 of periods 2 to 5, which must alternate
 .meas tran ca2_v FIND v(CA) AT={t0+2*tper+0.75*tper}

@@ -1,6 +1,6 @@
 * Clock generator for the modulator
 
-.subckt clkgen AVDD VSS CLK BIT PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CA CAB CB CBB DACP DACPB DACN DACNB STROBE DCLK
+.subckt clkgen AVDD VSS CLK BIT PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CA CAB CB CBB CAO CAOB CBO CBOB DACP DACPB DACN DACNB STROBE DCLK
 
 XCLKB AVDD VSS CLK CLKB clkgen_inv wn=1u wp=2u
 
@@ -67,6 +67,18 @@ XDRVCBB AVDD VSS GATEB CBB clkgen_inv wn=2u wp=4u
 XPRECB AVDD VSS GATEB PRECB clkgen_inv wn=1u wp=2u
 XDRVCB AVDD VSS PRECB CB clkgen_inv wn=2u wp=4u
 
+* Output chopper phases, two stages behind the input chopper's, so the output gates break
+* 0.5 to 1 ns after the input gates and remake after them too. The first stage is long to
+* give that lag.
+XPRECAO AVDD VSS CA CAON clkgen_slowinv wn=0.5u lnmos=1u wp=1u lpmos=1u
+XDRVCAO AVDD VSS CAON CAO clkgen_inv wn=2u wp=4u
+XPRECAOB AVDD VSS CAB CABN clkgen_slowinv wn=0.5u lnmos=1u wp=1u lpmos=1u
+XDRVCAOB AVDD VSS CABN CAOB clkgen_inv wn=2u wp=4u
+XPRECBO AVDD VSS CB CBON clkgen_slowinv wn=0.5u lnmos=1u wp=1u lpmos=1u
+XDRVCBO AVDD VSS CBON CBO clkgen_inv wn=2u wp=4u
+XPRECBOB AVDD VSS CBB CBBN clkgen_slowinv wn=0.5u lnmos=1u wp=1u lpmos=1u
+XDRVCBOB AVDD VSS CBBN CBOB clkgen_inv wn=2u wp=4u
+
 * wire estimates
 CWPH1 PH1 VSS 20f
 CWPH1B PH1B VSS 20f
@@ -80,6 +92,10 @@ CWCA CA VSS 10f
 CWCAB CAB VSS 10f
 CWCB CB VSS 10f
 CWCBB CBB VSS 10f
+CWCAO CAO VSS 10f
+CWCAOB CAOB VSS 10f
+CWCBO CBO VSS 10f
+CWCBOB CBOB VSS 10f
 CWDACP DACP VSS 10f
 CWDACPB DACPB VSS 10f
 CWDACN DACN VSS 10f

@@ -33,7 +33,7 @@ XC PLUS MINUS cap_cmim w=18.2u l=18.2u
 .ends integ1_unit
 
 .subckt integ1 AVDD VSS VINP VINN REFP REFN X2P X2N X1P X1N VCMI VCMO VBP VBPC VBN VBNC
-+ PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB DACP DACPB DACN DACNB CA CAB CB CBB
++ PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB DACP DACPB DACN DACNB CA CAB CB CBB CAO CAOB CBO CBOB
 
 * Cs1 left plates: input in ph1, reference in ph2
 XSINP LEFTP VINP PH1 PH1B AVDD VSS integ1_tgate_plate
@@ -115,24 +115,12 @@ XCHIBN SUMN OTAINN CB CBB AVDD VSS integ1_tgate_chopin
 
 XOTA AVDD VSS OTAINP OTAINN OTAOUTP OTAOUTN VBP VBPC VBN VBNC VCMO PH1 PH1B PH2 PH2B ota1
 
-* output chopper
-XCHOAP OTAOUTP X1P CA CAB AVDD VSS integ1_tgate_chopout
-XCHOAN OTAOUTN X1N CA CAB AVDD VSS integ1_tgate_chopout
-XCHOBP OTAOUTP X1N CB CBB AVDD VSS integ1_tgate_chopout
-XCHOBN OTAOUTN X1P CB CBB AVDD VSS integ1_tgate_chopout
-
-* wire estimates
-CWLEFTP LEFTP VSS 15f
-CWLEFTN LEFTN VSS 15f
-CWRIGHTP RIGHTP VSS 10f
-CWRIGHTN RIGHTN VSS 10f
-CWSUMP SUMP VSS 10f
-CWSUMN SUMN VSS 10f
-CWOTAINP OTAINP VSS 5f
-CWOTAINN OTAINN VSS 5f
-CWOTAOUTP OTAOUTP VSS 10f
-CWOTAOUTN OTAOUTN VSS 10f
-CWX1P X1P VSS 20f
-CWX1N X1N VSS 20f
+* Output chopper, on its own phases that break after the input chopper's. Opened first, these
+* gates leave their signal-dependent channel charge on X1P and X1N while the summing nodes still
+* reach OTA1's inputs, and the reversal integrates it as a leak of about 2e-3 of x1.
+XCHOAP OTAOUTP X1P CAO CAOB AVDD VSS integ1_tgate_chopout
+XCHOAN OTAOUTN X1N CAO CAOB AVDD VSS integ1_tgate_chopout
+XCHOBP OTAOUTP X1N CBO CBOB AVDD VSS integ1_tgate_chopout
+XCHOBN OTAOUTN X1P CBO CBOB AVDD VSS integ1_tgate_chopout
 
 .ends integ1

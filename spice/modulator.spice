@@ -7,7 +7,7 @@ Xbias AVDD VSS IBIAS VBP VBPC VBN VBNC VCMI VCMO bias
 
 * first integrator, chopped
 Xinteg1 AVDD VSS VINP VINN REFP REFN X2P X2N X1P X1N VCMI VCMO VBP VBPC VBN VBNC
-+ PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB DACP DACPB DACN DACNB CA CAB CB CBB integ1
++ PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB DACP DACPB DACN DACNB CA CAB CB CBB CAO CAOB CBO CBOB integ1
 
 * second integrator
 Xinteg2 AVDD VSS X1P X1N REFP REFN X2P X2N VCMI VCMO VBP VBPC VBN VBNC
@@ -17,7 +17,7 @@ Xinteg2 AVDD VSS X1P X1N REFP REFN X2P X2N VCMI VCMO VBP VBPC VBN VBNC
 Xcomparator AVDD VSS X2P X2N STROBE Q QB comparator
 
 * phases, chopper clock and DAC select
-Xclkgen AVDD VSS CLK Q PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CA CAB CB CBB
+Xclkgen AVDD VSS CLK Q PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CA CAB CB CBB CAO CAOB CBO CBOB
 + DACP DACPB DACN DACNB STROBE DCLKA clkgen
 
 * outputs to the DVDD domain
@@ -46,6 +46,10 @@ Cw_ca CA VSS 10f
 Cw_cab CAB VSS 10f
 Cw_cb CB VSS 10f
 Cw_cbb CBB VSS 10f
+Cw_cao CAO VSS 10f
+Cw_caob CAOB VSS 10f
+Cw_cbo CBO VSS 10f
+Cw_cbob CBOB VSS 10f
 Cw_strobe STROBE VSS 10f
 Cw_q Q VSS 15f
 Cw_dclka DCLKA VSS 10f

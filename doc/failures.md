@@ -58,6 +58,14 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 
 **Whole modulator over an hour a run.** With gear at reltol=1e-4 the first modulator took 15 to 20 s of CPU a clock cycle, so 288 cycles came to well over an hour. The leaner clock generator brings it to about 10 s a cycle at tt (a 20-cycle run). A looser truncation tolerance (trtol=30) gave about 6 s a cycle, and trapezoidal steps less still, but both stopped with "timestep too small" at the start of a phase in some runs (tt after 16 to 42 cycles, ff_cold after 82 to 88), so the benches keep the default. KLU and pivrel=0.01 did not cure those stops. A whole run takes 46 minutes at tt and 64 minutes at ss_cold.
 
-## Open
+## Chopper
 
-**Chopper state error.** The settle bench reads a chopper state error of 1.3e-3 to 3.2e-3 per reversal over the four corners (schematic, settle runs at tt, ss_cold, ff_cold and ss_hot). The plan puts 1e-3 at about 9.6 dB of SQNR loss, so the SNDR row would miss once the model carries this figure. The finite gain of OTA1 explains only about 3e-4: the summing nodes' virtual-ground error flips sign at each reversal, which moves x1 by about 2 x1 / A with A near 75 dB. The rest is not found yet. It stands in the pending list.
+**Chopper reversal error from the order of opening.** The settle bench read a chopper state error of 1.3e-3 to 3.2e-3 per reversal over the four corners. It was first put down to OTA1's finite gain, which in fact explains only about 1e-5. The error was a leak of the same sign in both directions: with one phase pair for both choppers, the output transmission gates, at the x1 voltages, opened before the input gates' nMOS, and their signal-dependent charge reached the summing nodes through Ci1 while these still joined OTA1's inputs. The output chopper now has its own phases from clkgen, which break 0.44 to 1.0 ns after the input chopper's over the corners, and settle reads a leak of -4.6e-5 to -7.2e-5 and an alternating part under 3e-6 (`doc/chopper_error.md`).
+
+**Alternating part read from the step's tail.** The first settle bench that split the error into its two parts took its cycles without a reversal right after the step and read an alternating part of 5e-5 at three corners. Both measuring blocks now follow the same steady chopping, and the alternating part reads under 3e-6.
+
+## Benches
+
+**Shorted chopper in the offset bench.** The offset bench built its chopper phases from two PULSE sources whose widths did not match, so at every B to A reversal CA rose 3 ns before CB fell, while PH1E was still high. For those 3 ns both choppers conducted, which joined X1P to X1N through the output gates and took part of x1 away every second cycle. The drift, and so the offset, read far too small (-3.6 to +4.1 uV at 3 sigma). The phases now come from one generated deck shared with settle, and the same two mismatch samples read 10.2 and 20.5 uV.
+
+**Operating point through the transient fallback.** settle and offset started from an operating point that ngspice found only after gmin and source stepping had failed, so nodes without a DC path (the summing nodes, the CMFB sense nodes) started wherever the fallback left them. Both benches, and offset_frozen, now ramp their supplies, inputs and phases from zero over 1 us and start the clock at 1.5 us, and the operating point at zero converges at once.

@@ -1,0 +1,48 @@
+# Chopper reversal error
+
+The chopper around OTA1 reverses once a period, in the gap between the fall of PH1E and the rise of PH2E. Any charge that the reversal leaves on the summing nodes is integrated, and if that charge scales with x1 the integrator gains a pole error. We split it into a leak, which has the same sign for both directions of the reversal, and an alternating part, which changes sign with the chopper state. In the sampled loop x1 leaves each reversal as x1 (1 + leak ± alternating).
+
+## Cause and fix
+
+In the first circuit both choppers ran on one phase pair. The output transmission gates, which sit at the x1 voltages, opened before the nMOS of the input gates, which sit near VCMI. Their signal-dependent channel charge reached the summing nodes through Ci1 while these were still joined to OTA1's inputs, and the reversal then carried the two inputs' charge across. The settle bench read 1.3e-3 to 3.2e-3 per reversal, of the same sign in both directions.
+
+The output chopper now runs on its own phases (CAO, CAOB, CBO, CBOB). clkgen takes them from the input chopper's phases through two more inverter stages, the first one long, so the output gates break after the input gates and remake after them, still ahead of PH2E. The clkgen_phases bench reads the lag and the margin to PH2E (schematic, local runs of 2026-12-22):
+
+| Corner | Output break after input break | Input chopper made before PH2E | Output chopper made before PH2E |
+|---|---|---|---|
+| tt | 0.65 to 0.70 ns | 2.25 ns | 1.38 ns |
+| ss_hot | 0.97 to 1.01 ns | 3.39 ns | 2.08 ns |
+| ff_cold | 0.44 to 0.51 ns | 1.39 ns | 0.81 ns |
+| ss_cold | 0.67 to 0.72 ns | 2.16 ns | 1.22 ns |
+
+## Measured error
+
+The settle bench drives integ1 with phases that follow clkgen's timing at tt (output lag 0.75 ns). It runs two measuring blocks of four cycles, one near x1 = 0 and one after the 0.5 V step, each after the same steady chopping. Within a block a cycle with a reversal is compared with a cycle without one in the same state, so the drift of each state subtracts. The difference between the two blocks, over the change of x1, is the error in each direction. Figures on the schematic, settle at every corner, local runs of 2026-12-22:
+
+| Corner | A to B | B to A | Leak | Alternating |
+|---|---|---|---|---|
+| tt | -6.16e-5 | -6.76e-5 | -6.46e-5 | 3.0e-6 |
+| ss_hot | -5.00e-5 | -5.11e-5 | -5.06e-5 | 0.5e-6 |
+| ff_cold | -7.11e-5 | -7.22e-5 | -7.16e-5 | 0.6e-6 |
+| ss_cold | -4.56e-5 | -4.71e-5 | -4.64e-5 | 0.8e-6 |
+
+Both parts are within their aims (a leak within ±1e-4 and an alternating part under 1e-5) at every corner. The negative leak makes x1 shrink slightly at each reversal, like the finite gain of OTA1 does, so the pole sits just inside the unit circle. The same deck at reltol=1e-5 reads a leak of -6.22e-5 and an alternating part of 2.7e-6 at tt, so the solver's tolerance moves these figures by under 3e-6.
+
+A first version of the bench took its cycles without a reversal right after the step and read an alternating part of 5e-5. The second block now follows the same steady chopping as the first, and the alternating part fell below 1e-5, so the 5e-5 was the step's settling tail and not the circuit.
+
+## Cost in the loop
+
+`python3 -m model.loop` runs the sampled loop of the architecture (a1 = a2 = 0.25, b2 = 0.125, g = 8e-4) with the error applied at every reversal. It reads the SQNR in 20 kHz from a 2^17-sample record with a Blackman-Harris window, averaged over sixteen starting phases of the sine, and takes the peak over -6 to -3 dBFS. One record scatters by about 0.5 dB, and the mean of sixteen by about 0.2 dB, so costs smaller than that cannot be told from zero. This run used `--phases=16`:
+
+| Error per reversal | Peak SQNR | Cost against the ideal loop |
+|---|---|---|
+| none | 88.32 dB | |
+| leak -7.2e-5 (ff_cold above) | 88.46 dB | within the scatter |
+| leak -4.8e-5 | 88.57 dB | within the scatter |
+| alternating 7.4e-6 | 88.38 dB | within the scatter |
+| alternating 1e-5 | 88.28 dB | within the scatter |
+| leak 2.2e-3 (first circuit, tt) | 88.26 dB | within the scatter |
+| leak 3.2e-3 (first circuit, ff_cold) | 88.11 dB | 0.2 dB |
+| alternating 1e-3 | 80.00 dB | 8.3 dB |
+
+The measured errors therefore cost nothing that the loop can show, while an alternating error of 1e-3 would have taken 8 dB, which is why the model carries both parts. These are figures of the ideal loop with one error added; the model with every block's parameters comes later, and it takes the two parts from settle on the extracted integ1.
