@@ -4,13 +4,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := build/signoff/gulchop.sim.modulator/spec/modulator/tt
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all modulator test pytest signoff corners clean
+.PHONY: all modulator test pytest signoff corners layout layout-plot clean
 
 all: modulator
 
 # modulator at tt, figures and plot under build/modulator
-modulator:
+modulator: layout
 	mkdir -p build/modulator
 	$(SIGNOFF) sim signoff/gulchop.toml modulator --corner tt | tee build/modulator/figures.txt
 	$(PYTHON) -m model.plot $(RUN)/modulator.dat build/modulator/modulator.png --input 0.5 --avdd 3.3 --dvdd 1.2
@@ -25,8 +26,33 @@ signoff:
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 # every bench at every corner of the configuration, outside CI
-corners:
+corners: layout
 	$(SIGNOFF) run signoff/gulchop.toml --only spec -v | tee build/corners.txt
+
+# integ1 from the kit's PCells, and its picture in doc
+layout:
+	mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/integ1.py build/gds/integ1.gds
+
+# the drawn block's configuration reads the GDS
+signoff: layout
+
+layout-plot: layout
+	$(LAYOUT_PYTHON) layout/plot.py build/gds/integ1.gds doc/integ1_layout.png
 
 clean:
 	rm -rf build
+
+# Each block's shortest bench once at the crossings of the ranges, outside CI. The mismatch
+# rows stay at their own corner, so the crossings run without samples.
+CROSSINGS := ss_cold,ff_hot_low,ff_wcs_cold,ss_bcs_hot
+CROSSING_BENCHES := bias_op loops settle comparator_decision clkgen_phases levelshift_delay
+
+.PHONY: crossings
+crossings:
+	mkdir -p build/crossings
+	status=0; for bench in $(CROSSING_BENCHES); do \
+		$(SIGNOFF) sim crossings/gulchop_crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 2 \
+			--out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 || status=1; \
+		cat build/crossings/$$bench.txt; \
+	done; exit $$status

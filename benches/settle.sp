@@ -38,8 +38,10 @@ XINTEG1 AVDD VSS VINP VINN REFP REFN X2P X2N X1P X1N VCMI VCMO VBP VBPC VBN VBNC
 XINTEG2 AVDD VSS X1P X1N REFP REFN LOADX2P LOADX2N VCMI VCMO VBP VBPC VBN VBNC
 + PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB DACP DACPB DACN DACNB integ2
 
+.include ../spice/bias.spice
 .include ../spice/integ1.spice
 .include ../spice/integ2.spice
+.include ../spice/ota2.spice
 
 .tran 0.1n {start+26*tper} 0 1n
 .save v(X1P) v(X1N)

@@ -11,15 +11,17 @@ XMSTBP2 CLKC STB1 AVDD AVDD sg13_hv_pmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=
 * tail switch
 XMTAIL TAIL CLKC VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
-* input pair, longer than minimum for matching
-XMINP DIFP INP TAIL VSS sg13_hv_nmos w=8u l=0.6u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMINN DIFN INN TAIL VSS sg13_hv_nmos w=8u l=0.6u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* Input pair, 38 um2 a side for 1.6 mV of Vt mismatch (1 sigma) between the two. Its offset
+* reaches the modulator's input as 3.2e-3 of itself through the resonator, unchopped.
+XMINP DIFP INP TAIL VSS sg13_hv_nmos w=32u l=1.2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XMINN DIFN INN TAIL VSS sg13_hv_nmos w=32u l=1.2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
-* regenerative pair. SETB sits over INP and falls when INP is above INN.
-XMLATNP SETB RSTB DIFP VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLATNN RSTB SETB DIFN VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLATPP SETB RSTB AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLATPN RSTB SETB AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Regenerative pair. SETB sits over INP and falls when INP is above INN. Long devices, because
+* the latch's mismatch reaches the input divided only by the pair's gain before regeneration.
+XMLATNP SETB RSTB DIFP VSS sg13_hv_nmos w=8u l=0.9u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMLATNN RSTB SETB DIFN VSS sg13_hv_nmos w=8u l=0.9u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMLATPP SETB RSTB AVDD AVDD sg13_hv_pmos w=4u l=0.9u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLATPN RSTB SETB AVDD AVDD sg13_hv_pmos w=4u l=0.9u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * precharge of outputs and input-pair drains while STROBE is low
 XMRSTSET SETB CLKC AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

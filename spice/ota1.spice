@@ -66,12 +66,13 @@ XMS1TNP1 SHARE1_TOPN PH1B OUTN AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0
 XMS1BP1 SHARE1_BOTP PH1 CMSENSE VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS1BN1 SHARE1_BOTN PH1 CMSENSE VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire estimates
-CWOUTP OUTP VSS 15f
-CWOUTN OUTN VSS 15f
-CWFOLDP FOLDP VSS 10f
-CWFOLDN FOLDN VSS 10f
-CWTAIL TAIL VSS 10f
-CWCMC CMSENSE VSS 10f
+* Output lead network, 0.4 pF in series with 2 kohm a side. Between the phases Ci1 alone
+* closes the loop, and integ1's 2 um input chopper gates with the input pair's gate
+* capacitance put a pole near 200 MHz, which left 49 degrees of margin at ss_hot. The
+* network's zero near 200 MHz restores it at the cost of a fifth of the ph2 bandwidth.
+XCLEADP OUTP LEADP cap_cmim w=16.3u l=16.3u
+XCLEADN OUTN LEADN cap_cmim w=16.3u l=16.3u
+XRLEADP LEADP VSS VSS rppd w=1u l=7.5u
+XRLEADN LEADN VSS VSS rppd w=1u l=7.5u
 
 .ends ota1
