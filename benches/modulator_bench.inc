@@ -1,17 +1,18 @@
 * Whole modulator from a supply ramp: 32 cycles of settling, then 256 counted
 
-* The kit's MOS models stop with "timestep too small" at the start of a phase at the default
-* reltol, with trapezoidal steps, and now and then with trtol=30. Gear at reltol=1e-4 and the
-* default trtol ran through in every run made so far.
-.options method=gear reltol=1e-4
+* Trapezoidal steps at reltol=3e-4 with KLU take half the CPU time of gear at 1e-4 at tt and
+* a third at ss_cold. They need the breakpoint sources below, without which the run stopped
+* at ff_cold in cycle 13. Gear at 1e-3 is as fast but moves x2 by about 10 uV a cycle.
+.options method=trap reltol=3e-4 klu
 
 .param ramp=1u
 .param start=1.5u
 .param period=195.3125n
 
-* Supplies, ramped together with the reference and the input. AVDD is stiff: behind 0.5 ohm
-* ngspice stopped with "timestep too small" on node avdd within the first 50 cycles.
-VAVDD avdd 0 PWL(0 0 {ramp} {vdd})
+* supplies, ramped together with the reference and the input
+VAVDD avdd_src 0 PWL(0 0 {ramp} {vdd})
+RAVDD avdd_src avdd 0.5
+CAVDD avdd 0 100n
 VDVDD dvdd_src 0 PWL(0 0 {ramp} {vddd})
 RDVDD dvdd_src dvdd 0.5
 CDVDD dvdd 0 10n
@@ -40,6 +41,22 @@ CBIAS avdd ibias 1p
 * clock after the ramp, 1 ns edges behind 100 ohm
 VCLK clk_src 0 PULSE(0 {vdd} {start} 1n 1n {period/2-1n} {period})
 RCLK clk_src clk 100
+
+* Breakpoints only. Each source drives its own resistor and nothing else. A step that runs long
+* into a clock-generator transition can make the PSP model return NaN, and ngspice retries from
+* that NaN iterate until "timestep too small". After each corner of a source ngspice restarts with
+* a tenth of its last step, so corners 0.5 to 11.5 ns after each clock edge keep the steps short
+* over the phase edges at every process corner. The ramp's corners crowd near 0.3 us, where AVDD
+* passes about 1 V and gear at 1e-4 stopped at ss_cold.
+VMARKRAMP markramp 0 PWL(0 0 100n 0.1 200n 0.2 250n 0.25 275n 0.275 290n 0.29 300n 0.3 305n 0.305
++ 310n 0.31 315n 0.315 320n 0.32 330n 0.33 350n 0.35 400n 0.4 500n 0.5 1u 1)
+RMARKRAMP markramp 0 1k
+VMARKEARLY markearly 0 PULSE(0 1 {start+0.5n} 1n 1n 1n {period/2})
+RMARKEARLY markearly 0 1k
+VMARKMIDDLE markmiddle 0 PULSE(0 1 {start+4.5n} 1n 1n 1n {period/2})
+RMARKMIDDLE markmiddle 0 1k
+VMARKLATE marklate 0 PULSE(0 1 {start+8.5n} 1n 1n 1n {period/2})
+RMARKLATE marklate 0 1k
 
 Xdut avdd dvdd 0 vinp vinn refp refn ibias clk bit dclk modulator
 

@@ -8,6 +8,10 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 
 **False hysteresis in the trip-point measurement.** Reading the trip point from the comparator's inputs at the Q edge included the input kickback and showed 0.37 mV of hysteresis that was not there. The bench now reads the trip point at the source nodes.
 
+**Comparator offset through the resonator.** The 8u/0.6u input pair and 2 um latch gave ±20.3 mV at 3 sigma over 20 mismatch samples, which the resonator brings to the modulator's input as 65 uV. The pair is now 32u/1.2u and the latch 8u/0.9u and 4u/0.9u, for -7.8 to +7.7 mV at 3 sigma. The kickback on the bench's 5 kohm and 2 pF source grew from 0.9 to 4.3 mV differential and settles well within ph1.
+
+**Offset by a ramp of ±1 mV.** The old comparator bench ramped ±1 mV and could not read offsets from mismatch. It now bisects ±40 mV fourteen times after each decision. Its first version read 0.9 mV of false hysteresis, because the input network still held 0.8 % of the last step at the next decision. The previous decision's input is now kept within 1 mV of the trial.
+
 ## Clock generator
 
 **Operating point of the clock bench.** clkgen with the comparator, the level shifter and a flip-flop stopped with "Transient op failed, timestep too small" after gmin and source stepping, while clkgen alone converged. The bench now starts from zero charge with uic, as at power-up, which also exercises the divider without a reset.
@@ -34,6 +38,10 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 
 **No operating point in the loops bench.** With the DC chokes of both common-mode loops in the deck, the operating point went to NaN after a failed transient start. The bench sets .nodeset on the outputs and the CM sense nodes.
 
+**OTA1 margin between the phases.** Between the phases only Ci1 closes OTA1's loop, so its crossover rises to 170 to 250 MHz, close to the pole near 200 MHz that integ1's 2 um input chopper gates make with the input pair's gate capacitance. The rebuilt loops bench, which uses integ1's own switch subcircuits, read 48.9 to 55.8 degrees there against 60. A lead network on each output (0.4 pF in series with 2 kohm to VSS) now gives 69.8 degrees or more at the four corners and 65.6 at the crossings, at the cost of a fifth of the ph2 bandwidth (settle at ss_hot went from 38.6 to 69.8 uV on the schematic).
+
+**loops without an operating point.** The rebuilt bench's DC closure had the wrong sign for integ1's real wiring, and the floating plates had no DC path, so the operating point failed and the run went to its time limit. The signs are corrected and every node has a 1e12 ohm shunt.
+
 ## Integrators
 
 **Dead bias in the first integrator bench.** The bench's IBIAS source was written the wrong way round, so no current reached the bias block and VBP sat at 3.26 V. The source now pushes 10 uA into the pin.
@@ -48,6 +56,18 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 
 **DAC switch injection on the summing node.** With the summing-node switch on PH2, the injection of the DAC switches reached the summing node and x1 drifted by -0.38 mV a cycle with no charge to integrate. The summing-node switch now runs on PH2E, so it opens first and the DAC injection lands on the floating right plate. The drift fell to between -10 and -35 uV a cycle, though other changes went in at the same time.
 
+## Layout of the first integrator
+
+**Wiring on the first floor plan.** Rows of capacitor units with a track channel under every row put 4.1 pF of wiring on integ1, 350 to 500 fF on each of X1P and X1N, and settle on the extraction missed at ss_hot (309 uV). Ci1 now stands in columns, the device rows end next to the risers, and wires are 0.2 um on a 2 um channel pitch. The wiring is 2.2 pF and settle reads 159.6 uV at ss_hot.
+
+**Alternating chopper error from the riser order.** On the extraction the alternating part read 8.7e-4, against under 3e-6 on the schematic. About 8 fF joined RIGHTP and RIGHTN, which float during the reversal, to the OTA outputs and a CMFB node, which the reversal swaps, because the risers stood in alphabetical order. The summing-side nets are now kept away from the swapped nets, and RIGHT and SUM twins are paired in the buses and among the risers. It reads 0.9e-5 to 1.3e-5.
+
+**x1 drifting in hold cycles.** Tracks in order of first appearance coupled X1P to SUMN by 101 fF against 23 fF the other way, and x1 drifted 12 mV over 12 hold cycles. Mirrored and paired track orders removed the imbalance.
+
+**Swapped reference on a plate switch.** The layout's table of plate switches had REFP and REFN swapped on the LEFTN DAC switches. LVS found it, and the table now follows the schematic.
+
+**First DRC errors.** Thick-oxide regions of neighbouring devices stood 0.8 um apart against 0.86 um (TGO.e), single-finger gate contacts broke M1.d and V1.c1, and the 2.015 um Cg units put metal off the grid. Each row now has one thick-oxide region, the gate Metal1 bar is 0.4 um, and the Cg centres are rounded to 10 nm.
+
 ## Whole modulator
 
 **Timestep too small at the start of a phase.** At ngspice's default reltol of 1e-3 the whole modulator stopped with "timestep too small" 6.6 ns after the first clock edge, whatever the supply impedance, gmin, rshunt or iteration limit. With gear at reltol=1e-4 it runs through. All benches now set reltol=1e-4. The stops named whichever node had a stiff source (avdd behind 0.5 ohm, then refp, vinp or dvdd once AVDD was made stiff), and they came back with the same cause when the model capacitors or the bench's decoupling were taken out, so those were not the cause. With the present clock generator every stop fell at the start of a phase, as its slow gap node released the next phase. The modulator benches now feed AVDD straight from its source.
@@ -57,6 +77,10 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 **Maximum step equal to the output step.** ngspice limits the internal step to the tran step unless a maximum is given, so the level-shifter bench took 49 s with a 0.02 ns step and the settle bench 80 s for 9 cycles. The benches now give a maximum step of their own (1 ns in settle, 5 ns in the modulator and the clock bench, 10 ns in offset), which moved the figures by less than 1 uV where it was compared.
 
 **Whole modulator over an hour a run.** With gear at reltol=1e-4 the first modulator took 15 to 20 s of CPU a clock cycle, so 288 cycles came to well over an hour. The leaner clock generator brings it to about 10 s a cycle at tt (a 20-cycle run). A looser truncation tolerance (trtol=30) gave about 6 s a cycle, and trapezoidal steps less still, but both stopped with "timestep too small" at the start of a phase in some runs (tt after 16 to 42 cycles, ff_cold after 82 to 88), so the benches keep the default. KLU and pivrel=0.01 did not cure those stops. A whole run takes 46 minutes at tt and 64 minutes at ss_cold.
+
+**Supply ramp at ss_cold.** On the present netlist gear at reltol=1e-4 stopped at ss_cold at 0.314 us of the supply ramp. A bench source whose breakpoints crowd near 0.3 us of the ramp lets it run through.
+
+**Looser tolerances stopped at clock edges, then drifted.** Gear at 1e-3 stopped 2.5 to 33 ns after clock edges, and trapezoidal steps at 3e-4 stopped at ff_cold in cycle 13. After a long step across a clock-generator transition the PSP model returns NaN, and ngspice starts every retry from it. Bench sources with breakpoints 0.5 to 11.5 ns after each clock edge keep the steps short there, and trapezoidal steps at 3e-4 with KLU now run through at every corner in about half the CPU time of gear at 1e-4 (a third at ss_cold). Faster settings let x2 drift during each charge transfer (about 10 uV a cycle with gear at 1e-3) until a close decision flips, so their bits part from the reference after 37 to 144 cycles. chgtol=1e-13 stopped within five cycles. The chosen setting still parts from gear at 1e-4 at cycles 164 to 177, and the time target is missed (`doc/simulation_time.md`).
 
 ## Chopper
 

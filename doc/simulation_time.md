@@ -1,0 +1,97 @@
+# Simulation time of the whole modulator
+
+The modulator benches run the whole modulator for 58 us, a 1 us supply ramp followed by 32 cycles of settling and 256 counted cycles. This note records what was tried to shorten that run. All runs are on the schematic, local runs of 2026-12-22, on one snapshot of the netlist taken before the first integrator was drawn, with ngspice-45 and one thread a run. The input is u = 0.5 except in the modulator_minus rows (u = -0.8). The machine ran 8 to 10 simulations on 8 cores throughout, so CPU minutes carry about 15 % of scatter, and the Newton iteration counts are the steadier measure.
+
+## Where the time goes
+
+Gear at reltol=1e-4, the setting before this note, takes about 770 accepted time points a cycle and rejects 31 % of the points it tries, at 3.5 Newton iterations a point. Device evaluation takes 83 % of the time at tt. At ss_cold the Sparse solver spends 1772 s factoring against 266 s at tt, which is why ss_cold was the slowest corner. KLU removes that difference.
+
+About 90 % of the points fall within 12 ns of a clock edge. After each edge the clock generator switches in a fixed order, from the fall of the early phase (0.3 ns at tt) over the fall of the late phase (about 4 ns) to the start of the next phase (about 8 ns). At ff_cold they come about 2.5 ns earlier.
+
+## Stops
+
+Every stop seen was "timestep too small" with a node name that is not the cause. Gear at reltol=1e-4 stops at ss_cold at 0.314 us of the ramp on the snapshot. Looser settings stop within the first 16 cycles, 2.5 to 33 ns after a clock edge. The notes on the tools and the kit record the cause, found with `set ngdebug`. After a long step across a clock-generator transition the PSP model returns NaN, and ngspice starts every retry from that iterate.
+
+The bench now carries sources that only set breakpoints. Their corners sit 0.5 to 11.5 ns after every clock edge, 1 ns apart, and crowd near 0.3 us on the ramp. After each breakpoint ngspice restarts with a tenth of its last step, so no step can run long into a transition. They touch nothing of the modulator.
+
+## Runs of 41 cycles
+
+Screening runs stop at 9.5 us. The column dx2 gives the difference of x2 against the gear run at 1e-4 at the falling edge of PH2E in cycle 40. The breakpoints of the first two rows covered 4 to 15 ns only. The wider set covered 0.5 to 15.5 ns, and the chosen set 0.5 to 11.5 ns.
+
+| Setting | Corner | CPU min | Iterations | Result |
+|---|---|---|---|---|
+| gear 1e-4 | tt | 6.2 | 162674 | ran through, reference |
+| gear 1e-3, KLU, breakpoints 4 to 15 ns | ff_cold | 0.2 | 6092 | stopped at 1.600 us, 2.5 ns after a falling edge |
+| gear 1e-3, KLU, breakpoints 4 to 15 ns | ss_cold | 1.2 | 63066 | stopped at 4.531 us, 3.3 ns after a falling edge |
+| gear 5e-4, KLU, wider breakpoints | ff_cold | 3.2 | 103399 | ran through |
+| gear 5e-4, KLU, wider breakpoints | ss_cold | 3.2 | 101061 | ran through |
+| gear 1e-3, KLU, wider breakpoints | tt | 2.4 | 79596 | ran through, dx2 -0.38 mV |
+| gear 1e-3, KLU, wider breakpoints | ff_cold | 2.7 | 80878 | ran through |
+| gear 1e-3, KLU, wider breakpoints | ss_cold | 2.6 | 78573 | ran through |
+| same with chgtol=1e-13 | ff_cold | 0.3 | 19778 | stopped at 2.382 us, 2.9 ns after a falling edge |
+| same with chgtol=1e-13 | ss_cold | 0.2 | 11066 | stopped at 2.021 us, 33 ns after a falling edge |
+| same with trtol=10 | ff_cold | 2.2 | 72896 | ran through, x2 2.0 mV from the 5e-4 run |
+| gear 1e-3, KLU, chosen breakpoints | tt | 2.6 | 76182 | ran through, dx2 -0.36 mV |
+| same with a 10 ns largest step | tt | 2.8 | 74832 | ran through, dx2 -0.32 mV |
+| same with abstol=1e-10 | tt | 2.6 | 75641 | ran through, dx2 -0.37 mV |
+| same with vntol=1e-5 | tt | 2.7 | 74790 | ran through, dx2 -0.33 mV |
+| same with newtrunc | tt | 2.8 | 76182 | the same steps as without it |
+| gear 1e-4, trtol=70, KLU, chosen breakpoints | tt | 3.3 | 79873 | ran through, dx2 -0.40 mV |
+| gear 1e-4, trtol=20, KLU, chosen breakpoints | tt | 5.0 | 120449 | ran through, dx2 -0.18 mV |
+| gear 1e-4, KLU, chosen breakpoints | tt | 6.4 | 166746 | ran through, dx2 0.001 mV |
+| gear 3e-5, KLU, chosen breakpoints | tt | 10.1 | 244615 | ran through, dx2 +0.07 mV |
+| trap 1e-3, KLU, chosen breakpoints | tt | 2.0 | 54482 | ran through, bits differ from cycle 37 |
+| trap 3e-4, KLU, chosen breakpoints | tt | 3.0 | 83418 | ran through, dx2 -0.07 mV |
+| trap 3e-4, KLU, no breakpoints | ff_cold | 0.9 | 54972 | stopped at 3.849 us, 5.2 ns after a rising edge |
+| trap 3e-4, KLU, no breakpoints | ss_cold | 3.0 | 82773 | ran through |
+
+Three runs at ss_cold up to 1.6 us tested the ramp alone. Gear at 1e-4 ran through it with a largest step of 1 ns (0.6 CPU minutes) and with the ramp's breakpoints (0.4 minutes), and gear at 3e-4 ran through it without either (0.3 minutes).
+
+The error of the loose settings lies in the step and not in the Newton tolerance. Gear at 1e-4 with trtol=70 takes the same steps as gear at 1e-3 and gives the same dx2. The error is a drift of x2 that builds up during the charge transfer of every ph2 phase. Over the first 40 cycles it is about 10 uV a cycle with gear at 1e-3 and 1 uV with trapezoidal steps at 3e-4. Without a bit change the loop does not correct it, so x2 walks away until a decision near zero flips. Gear at 1e-4 itself drifts by 2 uV a cycle against gear at 3e-5, so the reference carries an error of that order itself.
+
+## Full runs
+
+| Setting | Corner | CPU min | Iterations | Result |
+|---|---|---|---|---|
+| gear 1e-4 | tt | 43.0 | 1123588 | ran through, reference |
+| gear 1e-4 | ss_cold | 0.1 | 3856 | stopped at 0.314 us on the ramp |
+| gear 1e-4 with the ramp's breakpoints | ss_cold | 76.2 | 1146592 | ran through, reference |
+| gear 1e-3, KLU, chosen breakpoints | tt | 20.1 | 524914 | ran through |
+| gear 1e-3, KLU, chosen breakpoints | ff_cold | 0.4 | 17892 | stopped at 2.015 us, 26 ns after a falling edge |
+| gear 5e-4, KLU, chosen breakpoints | tt | 25.5 | 669654 | ran through |
+| trap 3e-4, KLU, chosen breakpoints | tt | 22.5 | 575651 | ran through |
+| trap 3e-4, KLU, chosen breakpoints | ss_cold | 23.1 | 589994 | ran through |
+
+## Comparison with the reference
+
+The reference runs are gear at 1e-4, with the ramp's breakpoints at ss_cold. Bits are compared over the counted cycles 33 to 288, and x1 and x2 at the falling edges of PH1E and PH2E.
+
+| Setting | Corner | Bits that differ | First differing cycle | Largest x2 difference before it | Density |
+|---|---|---|---|---|---|
+| gear 1e-3 | tt | 36 of 256 | 144 | 4.0 mV | 0.7539, as the reference |
+| gear 5e-4 | tt | 36 of 256 | 144 | 3.0 mV | 0.7539, as the reference |
+| trap 3e-4 | tt | 12 of 256 | 177 | 0.67 mV | 0.7539, as the reference |
+| trap 3e-4 | ss_cold | 27 of 256 | 164 | 0.77 mV | 0.7500 against 0.7539 |
+
+No setting faster than the reference keeps its bits over all 256 counted cycles. The first flip comes at a decision with little margin, after the drift has built up. After it the two runs follow different bit sequences of nearly the same density. Up to the first flip the trapezoidal setting keeps x1 within 0.12 mV and x2 within 0.77 mV of the reference. The post script's figures agree within 1.9 mV of peak swing, 0.6 mV of common-mode error and 0.03 % of power at both corners, and the density differs by one count in 256 at ss_cold.
+
+## Source resistance of AVDD
+
+AVDD now comes through 0.5 ohm with 100 nF on the board, like the other supply and the reference pins. These full runs use the benches as they now stand, on the same snapshot of the netlist.
+
+| Bench | Corner | CPU min | Iterations | Result |
+|---|---|---|---|---|
+| modulator | tt | 21.5 | 575237 | ran through |
+| modulator | ss_hot | 20.5 | 551764 | ran through |
+| modulator | ff_cold | 22.6 | 605774 | ran through |
+| modulator | ss_cold | 21.3 | 588699 | ran through |
+| modulator_minus | tt | 22.8 | 566932 | ran through |
+| modulator_minus | ss_hot | 21.6 | 539838 | ran through |
+| modulator_minus | ff_cold | 22.6 | 595178 | ran through |
+| modulator_minus | ss_cold | 22.6 | 576329 | ran through |
+
+At tt the source resistance moves the power by 0.01 % and the peak swing by less than 0.1 mV.
+
+## Chosen setting
+
+The benches use trapezoidal steps at reltol=3e-4 with KLU and the breakpoint sources. This halves the CPU time at tt and cuts it to a third at ss_cold, and x2 stays within 0.8 mV of the reference until the first flip. It misses the aim of 15 CPU minutes at tt and 20 at ss_cold, with 21.5 to 22.5 minutes at tt and 21.3 to 23.1 at ss_cold. Trapezoidal steps at 1e-3 would take about 15 minutes at tt by their iteration count, but their drift flips a bit within the first 40 cycles. Gear at 1e-3 takes 20.1 minutes at tt and still stops at ff_cold. NaN stops no longer hold the setting back. What does is the number of steps that the charge transfer after each clock edge needs for x2 to stay within 1 mV.
