@@ -132,3 +132,76 @@ Second review
      - Once integ1 is drawn, the model takes its parameters, the gain in each chopper state
        among them, from the extracted netlist, and a modulator run uses that netlist.
      - pending: the drawn first integrator and the model
+
+Review of the first circuit on transistors
+------------------------------------------
+
+The circuit that first met the transistor rows on the schematic was read block by block, with
+its benches and waveforms, and diagnostic copies of the benches were run to find each mechanism.
+The figures in the last column come from local runs of 2026-12-22 and say which netlist made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The chopper reversal error is a leak set by the order in which the choppers open.
+     - settle read 2.2e-3 per reversal at tt (1.3e-3 to 3.2e-3 over the corners), of one sign in
+       both directions. The output gates, at the x1 voltages, opened before the input gates, and
+       their charge reached the summing nodes through Ci1 before the reversal carried it across.
+     - serious
+     - The output chopper has its own phases from clkgen, 0.44 to 1.0 ns behind the input
+       chopper's and still made before PH2E. settle prints both directions, the leak and the
+       alternating part, and ``model/loop.py`` gives their cost in the loop
+       (``doc/chopper_error.md``).
+     - settle at every corner: on the schematic a leak of -4.6e-5 to -7.2e-5 and an alternating
+       part of at most 3.0e-6; on the extracted integ1 -3.3e-5 to -4.5e-5 and 0.86e-5 to
+       1.21e-5, just over the aim of 1e-5 (pending: chopper_alternating)
+   * - 13
+     - A whole-circuit run is too slow for CI.
+     - 367 CPU minutes for the whole CI. Looser tolerances stopped with "timestep too small",
+       because a long step across a clock-generator edge made the PSP model return NaN and every
+       retry started from it.
+     - serious
+     - Bench sources put breakpoints 0.5 to 11.5 ns after every clock edge and on the supply
+       ramp, so trapezoidal steps at reltol=3e-4 with KLU run through at every corner. AVDD has
+       its 0.5 ohm source back.
+     - ``doc/simulation_time.md``: 21.5 to 23.1 CPU minutes a run on the schematic against aims
+       of 15 and 20, and bits that part from the reference after 164 cycles; CI time in the
+       README (pending: simulation_time)
+   * - 14
+     - The comparator's offset reaches the input through the resonator.
+     - The 8u/0.6u pair gave ±20.3 mV at 3 sigma over 20 samples, 65 uV at the modulator's
+       input.
+     - serious
+     - The pair is 32u/1.2u and the latch 8u/0.9u, for -7.8 to +7.7 mV, 25 uV at the input. A
+       project row holds the comparator's offset within ±12 mV.
+     - comparator_offset row (comparator_decision, 20 samples, schematic). With integ1's
+       residual of -121 to +125 uV the total stays over its 50 uV aim (pending:
+       modulator_offset)
+   * - 15
+     - OTA1's stability was checked in one configuration only.
+     - With integ1's own switches, between the phases (Ci1 feedback, no Cs1) the margin read
+       48.9 to 55.8 degrees over the corners.
+     - moderate
+     - A lead network on each OTA1 output (0.4 pF with 2 kohm to VSS). loops is built from
+       integ1's switch subcircuits and reports the worse of ph2 and the gap for each OTA.
+     - loops at every corner: OTA1 at least 69.8 degrees, OTA2 68.8, common mode 77.6; 65.6
+       degrees for OTA1 at the crossing ss_bcs_hot (``doc/crossings.md``); OTA1 on its
+       schematic (pending: loops_extracted)
+   * - 16
+     - The divider's floating node is not a leakage risk.
+     - Flipping the master node needs about 13 fC, against at most about 1 nA of leakage in a
+       100 ns float.
+     - noted
+     - None needed.
+     - clkgen_phases: the master node moves 6.1 to 9.8 mV over 86 ns of the float at the four
+       corners (9.1 mV at ss_hot) and 20.3 mV at the crossing ff_hot_low, against about 1.5 V
+       to flip; the chopper phases are made 1.39 ns (input) and 0.81 ns (output) ahead of
+       PH2E at ff_cold

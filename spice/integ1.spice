@@ -54,14 +54,14 @@ XCS1N3 RIGHTN LEFTN integ1_unit
 XCS1N4 RIGHTN LEFTN integ1_unit
 
 * summing-node switches
-* The ph1e and ph2e switches are equal and kept small, because their injection reaches the
-* summing nodes ahead of the chopper and is integrated as offset. At 1.8 um (2.5 ns with Cs1)
-* settle missed at ss_hot, so they are 3.6 um (about 1.2 ns at tt); the offset bench shows the
-* margin for the extra charge.
-* The ph2 side opens on ph2e, ahead of the DAC switches, so that their injection, which
-* depends on REFP and REFN, stays on the floating right plates and is cleared in ph1.
-XMCMP RIGHTP PH1E VCMI VSS sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
-XMCMN RIGHTN PH1E VCMI VSS sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+* The ph2e switches open ahead of the DAC switches, so that the DAC injection, which depends
+* on REFP and REFN, stays on the floating right plates and is cleared in ph1. They are 3.6 um
+* (about 1.2 ns with Cs1), because at 1.8 um the right plate recharged too slowly after the ph2
+* feedthrough step and settle missed at ss_hot. The ph1e reset switches only need to settle
+* within ph1 and are 1.8 um, because their injection on the right plates is integrated in ph2
+* as offset that the chopper does not remove.
+XMCMP RIGHTP PH1E VCMI VSS sg13_hv_nmos w=1.8u l=0.45u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XMCMN RIGHTN PH1E VCMI VSS sg13_hv_nmos w=1.8u l=0.45u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
 XMSUMP RIGHTP PH2E SUMP VSS sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
 XMSUMN RIGHTN PH2E SUMN VSS sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
 
