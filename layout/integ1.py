@@ -2,7 +2,8 @@
 
 Devices stand in rows, each with a bus of horizontal Metal3 tracks for its gates below it and one
 for its sources, drains and ties above it, and every pin reaches its track on a vertical stub. Nets
-that meet in more than one bus rise on Metal4 at the right-hand side, where the ports are labelled.
+that meet in more than one bus rise on Metal4 at the right-hand side, where the ports are labelled,
+each pair of twins between two grounded shields.
 
     python layout/integ1.py build/gds/integ1.gds
 """
@@ -240,9 +241,10 @@ def cap_row(y, caps):
     return base + max(size for size, *_ in caps) + 1.6
 
 
-# Ci1 stands in columns, each of one side, mirrored about the middle, and like columns stand in
-# pairs to halve the coupling between the sides. Cs1 is one row above it, next to its switches.
-CI1 = "P P N N N N P P"
+# Ci1 stands in columns, each of one side, in an order whose two sides share one centroid and whose
+# end columns, one of each side, meet the dummies alike (with P P N N N N P P the summing nodes
+# differed by 7.7 fF to VSS). Cs1 is one row above it, next to its switches.
+CI1 = "P N N P N P P N"
 CS1 = "a b b a b a a b"
 PLATES = {"P": ("SUMP", "X1P"), "N": ("SUMN", "X1N"), "a": ("RIGHTP", "LEFTP"), "b": ("RIGHTN", "LEFTN"),
           "-": ("VSS", "VSS")}
@@ -309,11 +311,20 @@ def wire(right):
     for bus in buses:
         for net in bus.tracks:
             count[net] = count.get(net, 0) + 1
-    risers, x = {}, right
+    # a VSS shield stands halfway between neighbouring pairs, so that each net of a pair has its
+    # twin on one side and the shield on the other, as its twin has
+    risers, shields, x = {}, [], right
     for net in riser_order({*PORTS, *(net for net in count if count[net] > 1)}):
         risers[net] = x
-        x += 1.5 * PITCH if twin(net) in count and net[-1] == "P" else gap(net, PITCH)
+        if twin(net) in count and net[-1] == "P":
+            x += 1.5 * PITCH
+        else:
+            shields.append(x + gap(net, PITCH) / 2)
+            x += gap(net, PITCH)
+    shields.pop()
     height = top.dbbox().top
+    low = min(track for bus in buses for track in bus.tracks.values())
+    high = max([height, *(track + 0.5 for bus in buses for track in bus.tracks.values())])
 
     for bus in buses:
         for x, y, net, metal in bus.pins:
@@ -329,10 +340,16 @@ def wire(right):
         for net, track in bus.tracks.items():
             pair = {net, twin(net)} & set(bus.tracks)
             xs = [x for x, _, name, _ in bus.pins if name in pair] + [risers[name] for name in pair if name in risers]
+            if net == "VSS":
+                xs += shields
+                for x in shields:
+                    cut("via3", x, track)
             box("metal3", min(xs) - 0.5, track - HALF, max(xs) + 0.5, track + HALF)
             if net in risers:
                 cut("via3", risers[net], track)
 
+    for x in shields:
+        box("metal4", x - HALF, low - 0.5, x + HALF, high + 0.5)
     for net, x in risers.items():
         # PH1EB and PH2EB drive nothing here, and are labelled on a wire of their own
         ys = [bus.tracks[net] for bus in buses if net in bus.tracks] or [height]

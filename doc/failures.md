@@ -64,6 +64,8 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 
 **x1 drifting in hold cycles.** Tracks in order of first appearance coupled X1P to SUMN by 101 fF against 23 fF the other way, and x1 drifted 12 mV over 12 hold cycles. Mirrored and paired track orders removed the imbalance.
 
+**Systematic offset from the riser order.** On the first extracted integ1 the offset bench read +38.3 uV at tt without mismatch, where the schematic reads exactly 0, and the first eight mismatch samples had a mean of about +31 uV, which would have put the offset row over 150 uV (local runs of 2026-12-22). A comparison of the extracted netlist twin by twin found RIGHTN's riser beside SUMP's for the height of the block (2.30 fF against 0.41 fF from RIGHTP to SUMN), because the twin pairs of risers stood side by side with nothing between the pairs, and 7.7 fF more from SUMP than from SUMN to VSS, from the order of the Ci1 columns. Adding each missing twin capacitance to the extracted netlist in turn showed which mattered: 1.89 fF from RIGHTP to SUMN took the offset from 34.0 to 10.1 uV, and no other term moved it by 2 uV (32-cycle runs, tt). Each pair of risers now stands between two VSS shields and Ci1 runs P N N P N P P N; the nominal offset reads 9.3 uV on the same 32-cycle run. Settle at ss_hot went from 159.6 to 169.8 uV, and the alternating part of the chopper error from 0.86e-5 to 1.21e-5 to 1.07e-5 to 1.19e-5 (gulchop_integ1, local run).
+
 **Swapped reference on a plate switch.** The layout's table of plate switches had REFP and REFN swapped on the LEFTN DAC switches. LVS found it, and the table now follows the schematic.
 
 **First DRC errors.** Thick-oxide regions of neighbouring devices stood 0.8 um apart against 0.86 um (TGO.e), single-finger gate contacts broke M1.d and V1.c1, and the 2.015 um Cg units put metal off the grid. Each row now has one thick-oxide region, the gate Metal1 bar is 0.4 um, and the Cg centres are rounded to 10 nm.
