@@ -389,11 +389,11 @@ REFRESH_P = [(a, COMPLEMENT[gate], b) for a, gate, b in REFRESH_N if "TOP" in b]
 
 # switch rows run from the plate switches to the chopper, which stands next to the risers
 SWITCHES_N = (tgates("n", 6, 0.45, 1, PLATE) + tgates("n", 0.6, 0.45, 1, SMALL)
-              + [mos("n", 1.8, 0.45, 1, "VCMI", "PH1E", "RIGHTP"), mos("n", 3.6, 0.45, 1, "SUMP", "PH2E", "RIGHTP"),
-                 mos("n", 3.6, 0.45, 1, "SUMN", "PH2E", "RIGHTN"), mos("n", 1.8, 0.45, 1, "VCMI", "PH1E", "RIGHTN")]
-              + tgates("n", 2, 0.45, 1, CHOPIN) + tgates("n", 8, 0.45, 2, CHOPOUT))
+              + [mos("n", 1.2, 0.45, 1, "VCMI", "PH1E", "RIGHTP"), mos("n", 3.6, 0.45, 1, "SUMP", "PH2E", "RIGHTP"),
+                 mos("n", 3.6, 0.45, 1, "SUMN", "PH2E", "RIGHTN"), mos("n", 1.2, 0.45, 1, "VCMI", "PH1E", "RIGHTN")]
+              + tgates("n", 1.5, 0.45, 1, CHOPIN) + tgates("n", 8, 0.45, 2, CHOPOUT))
 SWITCHES_P = (tgates("p", 18, 0.45, 2, complement(PLATE)) + tgates("p", 1.2, 0.45, 1, complement(SMALL))
-              + tgates("p", 2, 0.45, 1, complement(CHOPIN)) + tgates("p", 24, 0.45, 4, complement(CHOPOUT)))
+              + tgates("p", 1.5, 0.45, 1, complement(CHOPIN)) + tgates("p", 24, 0.45, 4, complement(CHOPOUT)))
 
 # input pair as ABBA ABBA in four parts a side, between shorted dummies
 PAIR_A = mos("p", 40, 0.5, 4, "TAIL", "OTAINP", "FOLDN")

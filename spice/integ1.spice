@@ -9,9 +9,12 @@ XMP A ENB B AVDD sg13_hv_pmos w=18u l=0.45u ng=2 as=6.12p ad=3.42p ps=37.36u pd=
 
 * transmission gate between a summing node and an OTA input
 .subckt integ1_tgate_chopin A B EN ENB AVDD VSS
-* near VCMI only the nMOS conducts, the pMOS is there to cancel clock feedthrough
-XMN A EN B VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP A ENB B AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* near VCMI only the nMOS conducts, the pMOS is there to cancel clock feedthrough. 1.5 um, because
+* the mismatch of each gate's area sets an offset of its own that grows with the width (2 um: 13 uV
+* for one sigma of length on one gate), while the pole of the gates with OTA1's inputs takes OTA1's
+* margin between the phases at ss_hot from 69.8 degrees (2 um) to 66.5 (1.5 um) and 60.9 (1 um)
+XMN A EN B VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMP A ENB B AVDD sg13_hv_pmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 .ends integ1_tgate_chopin
 
 * transmission gate between an OTA output and an integrator output
@@ -58,10 +61,11 @@ XCS1N4 RIGHTN LEFTN integ1_unit
 * on REFP and REFN, stays on the floating right plates and is cleared in ph1. They are 3.6 um
 * (about 1.2 ns with Cs1), because at 1.8 um the right plate recharged too slowly after the ph2
 * feedthrough step and settle missed at ss_hot. The ph1e reset switches only need to settle
-* within ph1 and are 1.8 um, because their injection on the right plates is integrated in ph2
-* as offset that the chopper does not remove.
-XMCMP RIGHTP PH1E VCMI VSS sg13_hv_nmos w=1.8u l=0.45u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
-XMCMN RIGHTN PH1E VCMI VSS sg13_hv_nmos w=1.8u l=0.45u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+* within ph1 (about 7.5 ns with Cs1 at ss, twelve time constants) and are 1.2 um, because their
+* injection on the right plates is integrated in ph2 as offset that the chopper does not remove,
+* and its mismatch grows with the width.
+XMCMP RIGHTP PH1E VCMI VSS sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMCMN RIGHTN PH1E VCMI VSS sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMSUMP RIGHTP PH2E SUMP VSS sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
 XMSUMN RIGHTN PH2E SUMN VSS sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
 
