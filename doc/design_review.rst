@@ -27,8 +27,8 @@ First review
      - serious
      - Cs1 = 2 pF, Ci1 = 8 pF, Cg scaled with them, tail 160 uA. Slewing is budgeted as
        (Ci1 + CL) times the output change over half the tail, about 64 ns in all.
-     - settle row at every corner (bench settle): 45 uV at ss_hot, at most 1.1 uV elsewhere, in
-       the local CI run on the schematic
+     - settle row at every corner (bench settle): 153.8 uV at ss_hot, at most 5.3 uV elsewhere,
+       in the local CI run of commit efcee80 on the extracted integ1
    * - 2
      - A noise figure read from the model's bitstream would contain quantization noise.
      - 8.8 uVrms of thermal noise added to the ideal loop reads 17.3 uVrms in band with shorted
@@ -45,8 +45,9 @@ First review
      - Integ2's output scale is halved (a2 = 0.25, b2 = 0.125, Ci2 = 2 pF) and g doubled to 8e-4,
        which leaves the bitstream unchanged. Swings are budgeted over both first decisions and a
        20 mV comparator offset.
-     - overload_minus row (bench modulator_minus, tt, from a supply ramp): 0.73 V in the local CI
-       run on the schematic, and 0.77 V in a run at ss_cold
+     - overload_minus row (bench modulator_minus, tt, from a supply ramp): 0.70 V in the local CI
+       run of commit efcee80 on the extracted integ1, and 0.77 V in an earlier run at ss_cold on
+       the schematic
    * - 4
      - The overload figure would have read the feedthrough spike of ph2.
      - At -0.8 V with y = +1, x1 jumps about 1.2 V through Ci1 at the start of ph2 before OTA1
@@ -71,8 +72,10 @@ First review
        and ph2 switches on that node are equal, and the offset bench also prints the drift with
        the chopper frozen. The circuit closes that switch on ph2e, and it is 3.6 um (about
        1.2 ns) because the settle row missed at ss_hot with 2.5 ns.
-     - offset row (bench offset, 20 samples at tt): -3.6 to +4.1 uV at 3 sigma in the local CI
-       run on the schematic
+     - offset row (bench offset, 20 samples at tt): -88.7 to +135.5 uV at 3 sigma in the local
+       CI run of commit efcee80 on the extracted integ1. The mismatch of the switches' gate area
+       carries it, the ph2e pair first, then the input chopper and the ph1e pair
+       (``doc/failures.md``)
    * - 7
      - The sinc3 word format contradicted itself, and the first words after reset are partial.
      - With 0 or 1 inputs the word runs from 0 to 0x200000, which offset binary would read as 0 V
@@ -131,7 +134,10 @@ Second review
      - serious
      - Once integ1 is drawn, the model takes its parameters, the gain in each chopper state
        among them, from the extracted netlist, and a modulator run uses that netlist.
-     - pending: the drawn first integrator and the model
+     - integ1 is drawn, and settle on its extraction prints both parts of the chopper state
+       error: a leak of -3.0e-5 to -4.4e-5 and an alternating part of 1.10e-5 to 1.33e-5
+       (pending: chopper_alternating). The modulator benches run on the extraction. The model
+       that takes these parameters is pending (extracted_integ1_model)
 
 Review of the first circuit on transistors
 ------------------------------------------
@@ -161,8 +167,8 @@ The figures in the last column come from local runs of 2026-12-22 and say which 
        alternating part, and ``model/loop.py`` gives their cost in the loop
        (``doc/chopper_error.md``).
      - settle at every corner: on the schematic a leak of -4.6e-5 to -7.2e-5 and an alternating
-       part of at most 3.0e-6; on the extracted integ1 -3.3e-5 to -4.5e-5 and 0.86e-5 to
-       1.21e-5, just over the aim of 1e-5 (pending: chopper_alternating)
+       part of at most 3.0e-6; on the extracted integ1 -3.0e-5 to -4.4e-5 and 1.10e-5 to
+       1.33e-5, just over the aim of 1e-5 (pending: chopper_alternating)
    * - 13
      - A whole-circuit run is too slow for CI.
      - 367 CPU minutes for the whole CI. Looser tolerances stopped with "timestep too small",
@@ -172,9 +178,9 @@ The figures in the last column come from local runs of 2026-12-22 and say which 
      - Bench sources put breakpoints 0.5 to 11.5 ns after every clock edge and on the supply
        ramp, so trapezoidal steps at reltol=3e-4 with KLU run through at every corner. AVDD has
        its 0.5 ohm source back.
-     - ``doc/simulation_time.md``: 21.5 to 23.1 CPU minutes a run on the schematic against aims
-       of 15 and 20, and bits that part from the reference after 164 cycles; CI time in the
-       README (pending: simulation_time)
+     - ``doc/simulation_time.md``: 21.5 to 23.1 CPU minutes a run on the schematic and 30.7 to
+       35.1 on the extracted integ1, against aims of 15 and 20; the local CI took 71.8 minutes
+       and 446.7 CPU minutes (README; pending: simulation_time)
    * - 14
      - The comparator's offset reaches the input through the resonator.
      - The 8u/0.6u pair gave ±20.3 mV at 3 sigma over 20 samples, 65 uV at the modulator's
@@ -182,9 +188,9 @@ The figures in the last column come from local runs of 2026-12-22 and say which 
      - serious
      - The pair is 32u/1.2u and the latch 8u/0.9u, for -7.8 to +7.7 mV, 25 uV at the input. A
        project row holds the comparator's offset within ±12 mV.
-     - comparator_offset row (comparator_decision, 20 samples, schematic). With integ1's
-       residual of -121 to +125 uV the total stays over its 50 uV aim (pending:
-       modulator_offset)
+     - comparator_offset row (comparator_decision, 20 samples, schematic): -7.77 to +7.65 mV in
+       the local CI run. With integ1's residual of -88.7 to +135.5 uV (extracted) the total,
+       -92 to +138 uV, stays over its 50 uV aim (pending: modulator_offset)
    * - 15
      - OTA1's stability was checked in one configuration only.
      - With integ1's own switches, between the phases (Ci1 feedback, no Cs1) the margin read
@@ -192,9 +198,10 @@ The figures in the last column come from local runs of 2026-12-22 and say which 
      - moderate
      - A lead network on each OTA1 output (0.4 pF with 2 kohm to VSS). loops is built from
        integ1's switch subcircuits and reports the worse of ph2 and the gap for each OTA.
-     - loops at every corner: OTA1 at least 69.8 degrees, OTA2 68.8, common mode 77.6; 65.6
-       degrees for OTA1 at the crossing ss_bcs_hot (``doc/crossings.md``); OTA1 on its
-       schematic (pending: loops_extracted)
+     - loops at every corner: OTA1 at least 66.5 degrees, OTA2 68.8, common mode
+       78.0 (local CI run); 62.1 degrees for OTA1 at the crossing ss_bcs_hot
+       (``doc/crossings.md``) with the input chopper's gates at 1.5 um, which the offset needs;
+       OTA1 on its schematic (pending: loops_extracted)
    * - 16
      - The divider's floating node is not a leakage risk.
      - Flipping the master node needs about 13 fC, against at most about 1 nA of leakage in a

@@ -47,7 +47,7 @@ def main(argv=None):
     bottom.set_ylabel("density")
     bottom.legend(loc="lower right")
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"gulchop modulator, schematic, u = {args.input:+g}")
+    figure.suptitle(f"gulchop modulator, transistors with integ1 extracted, u = {args.input:+g}")
     figure.tight_layout()
     figure.savefig(args.png, dpi=100)
     return 0

@@ -28,16 +28,16 @@ The settle bench drives integ1 with phases that follow clkgen's timing at tt (ou
 
 Both parts are within their aims (a leak within ±1e-4 and an alternating part under 1e-5) at every corner. The negative leak makes x1 shrink slightly at each reversal, like the finite gain of OTA1 does, so the pole sits just inside the unit circle. The same deck at reltol=1e-5 reads a leak of -6.22e-5 and an alternating part of 2.7e-6 at tt, so the solver's tolerance moves these figures by under 3e-6.
 
-On the extracted integ1 the same bench reads (settle in the analog configuration of the drawn block, with the shielded risers, local run of 2026-12-22):
+On the extracted integ1 the same bench reads (settle in the analog configuration of the drawn block, with the grounded riser shields, the input chopper's gates at 1.5 um and the ph1e switches at 1.2 um; local run of 2026-12-22):
 
 | Corner | A to B | B to A | Leak | Alternating |
 |---|---|---|---|---|
-| tt | -2.84e-5 | -5.22e-5 | -4.03e-5 | 1.19e-5 |
-| ss_hot | -2.69e-5 | -4.88e-5 | -3.78e-5 | 1.10e-5 |
-| ff_cold | -3.29e-5 | -5.65e-5 | -4.47e-5 | 1.18e-5 |
-| ss_cold | -2.02e-5 | -4.16e-5 | -3.09e-5 | 1.07e-5 |
+| tt | -2.66e-5 | -5.33e-5 | -3.99e-5 | 1.33e-5 |
+| ss_hot | -2.73e-5 | -4.92e-5 | -3.83e-5 | 1.10e-5 |
+| ff_cold | -3.22e-5 | -5.53e-5 | -4.38e-5 | 1.15e-5 |
+| ss_cold | -1.86e-5 | -4.20e-5 | -3.03e-5 | 1.17e-5 |
 
-The leak stays within its aim, and the alternating part is just over 1e-5 at every corner. It comes from the layout, where nets that float during the reversal (the Cs1 right plates and the summing nodes) couple unequally to nets that the reversal swaps. With the risers in order of name it read 8.7e-4. Keeping the floating nets away from the swapped ones and pairing their twins brought it to 0.86e-5 to 1.21e-5; the grounded shields between the riser pairs, which took most of a systematic offset away (`doc/failures.md`), left it at 1.07e-5 to 1.19e-5. The sampled loop cannot tell 1.3e-5 from zero (below). It stays in the pending list.
+The leak stays within its aim, and the alternating part is just over 1e-5 at every corner. It comes from the layout, where nets that float during the reversal (the Cs1 right plates and the summing nodes) couple unequally to nets that the reversal swaps. With the risers in order of name it read 8.7e-4. Keeping the floating nets away from the swapped ones and pairing their twins brought it to 0.86e-5 to 1.21e-5; the grounded shields between the riser pairs, which took most of a systematic offset away (`doc/failures.md`), left it at 1.07e-5 to 1.19e-5, and the smaller switches for the random offset at 1.10e-5 to 1.33e-5. The sampled loop cannot tell 1.3e-5 from zero (below). It stays in the pending list.
 
 A first version of the bench took its cycles without a reversal right after the step and read an alternating part of 5e-5. The second block now follows the same steady chopping as the first, and the alternating part fell below 1e-5, so the 5e-5 was the step's settling tail and not the circuit.
 

@@ -15,7 +15,7 @@ ss_cold is a corner of the project's configuration already. For the passives aga
 
 ## Results
 
-All figures come from one run of each bench at each crossing. The first integrator in settle is the extracted layout of integ1, with integ2 on its schematic; every other block is its schematic. loops simulates OTA1's schematic inside integ1's own switch subcircuits, since the drawn integ1 cannot be broken open at OTA1's gates. settle and clkgen_phases were run as they stood after the output chopper got its own phases.
+All figures come from one run of each bench at each crossing. The first integrator in settle is the extracted layout of integ1, with integ2 on its schematic; every other block is its schematic. loops simulates OTA1's schematic inside integ1's own switch subcircuits, since the drawn integ1 cannot be broken open at OTA1's gates. clkgen_phases was run as it stood after the output chopper got its own phases; loops and settle were run again (local runs of 2026-12-22) once the input chopper's gates were 1.5 um and the ph1e switches 1.2 um, settle on the layout with the grounded riser shields. The other benches hold no part that changed since.
 
 | Bench | Crossing | Key figures | Row | Verdict |
 |---|---|---|---|---|
@@ -23,14 +23,14 @@ All figures come from one run of each bench at each crossing. The first integrat
 | bias_op | ff_hot_low | VCMI 0.902 V, VCMO 1.500 V, OTA1 CM error -5.36 mV, OTA2 CM error -4.84 mV, AVDD 498.3 uA | none | works |
 | bias_op | ff_wcs_cold | VCMI 1.081 V, VCMO 1.798 V, OTA1 CM error -1.11 mV, OTA2 CM error -0.20 mV, AVDD 504.9 uA | none | works |
 | bias_op | ss_bcs_hot | VCMI 0.904 V, VCMO 1.500 V, OTA1 CM error -4.65 mV, OTA2 CM error -4.34 mV, AVDD 495.1 uA | none | works |
-| loops | ss_cold | OTA1 72.9 deg holding, 99.5 deg in ph2; OTA2 70.0 and 103.6 deg; CM 96.6 and 78.0 deg | ota1_pm, ota2_pm (60 deg), CM rows (45 deg) | met |
-| loops | ff_hot_low | OTA1 68.1 and 97.2 deg; OTA2 69.7 and 105.6 deg; CM 93.2 and 79.7 deg | as above | met |
-| loops | ff_wcs_cold | OTA1 76.2 and 96.9 deg; OTA2 70.0 and 100.1 deg; CM 96.6 and 77.6 deg | as above | met |
-| loops | ss_bcs_hot | OTA1 65.6 and 98.0 deg; OTA2 69.4 and 109.0 deg; CM 93.1 and 79.7 deg | as above | met |
-| settle | ss_cold | error 5.1 uV, chopper leak -3.1e-5, alternating 1.2e-5 | settle (200 uV) | met |
-| settle | ff_hot_low | error 8.3 uV, leak -4.5e-5, alternating 6.1e-6 | settle (200 uV) | met |
-| settle | ff_wcs_cold | error 1.9 uV, leak -3.8e-5, alternating 5.2e-6 | settle (200 uV) | met |
-| settle | ss_bcs_hot | error 18.3 uV, leak -3.9e-5, alternating 7.9e-6 | settle (200 uV) | met |
+| loops | ss_cold | OTA1 70.3 deg holding, 98.0 deg in ph2; OTA2 70.0 and 103.6 deg; CM 96.6 and 78.0 deg | ota1_pm, ota2_pm (60 deg), CM rows (45 deg) | met |
+| loops | ff_hot_low | OTA1 64.8 and 95.0 deg; OTA2 69.7 and 105.6 deg; CM 93.3 and 79.7 deg | as above | met |
+| loops | ff_wcs_cold | OTA1 73.8 and 95.7 deg; OTA2 70.0 and 100.1 deg; CM 96.7 and 77.6 deg | as above | met |
+| loops | ss_bcs_hot | OTA1 62.1 and 95.5 deg; OTA2 69.4 and 109.0 deg; CM 93.1 and 79.7 deg | as above | met |
+| settle | ss_cold | error 5.3 uV, chopper leak -3.0e-5, alternating 1.2e-5 | settle (200 uV) | met |
+| settle | ff_hot_low | error 5.9 uV, leak -4.8e-5, alternating 1.1e-5 | settle (200 uV) | met |
+| settle | ff_wcs_cold | error 1.0 uV, leak -3.7e-5, alternating 8.2e-6 | settle (200 uV) | met |
+| settle | ss_bcs_hot | error 15.4 uV, leak -4.2e-5, alternating 1.1e-5 | settle (200 uV) | met |
 | comparator_decision | ss_cold | decision 1.33 ns, hysteresis 0.02 mV, kickback 3.7 mV differential, 48.8 mV CM | none | works |
 | comparator_decision | ff_hot_low | decision 1.85 ns, hysteresis 0.02 mV, kickback 4.4 and 57.9 mV | none | works |
 | comparator_decision | ff_wcs_cold | decision 1.01 ns, hysteresis 0.02 mV, kickback 4.6 and 78.5 mV | none | works |
@@ -44,4 +44,4 @@ All figures come from one run of each bench at each crossing. The first integrat
 | levelshift_delay | ff_wcs_cold | BIT 0.25 and 0.41 ns | none | works |
 | levelshift_delay | ss_bcs_hot | BIT 0.50 and 0.72 ns | none | works |
 
-No block stopped working and no row was missed at a crossing. The lowest margins are OTA1's between the phases at ss_bcs_hot (65.6 degrees against 60) and the output chopper's lag at ff_wcs_cold, which at 0.44 ns is just under the 0.5 ns that the output chopper's phases aim at; settle still reads a leak of -3.8e-5 there.
+No block stopped working and no row was missed at a crossing. The lowest margins are OTA1's between the phases at ss_bcs_hot (62.1 degrees against 60, 65.6 before the input chopper's gates went from 2 to 1.5 um for the offset) and the output chopper's lag at ff_wcs_cold, which at 0.44 ns is just under the 0.5 ns that the output chopper's phases aim at; settle still reads a leak of -3.7e-5 there.

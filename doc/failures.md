@@ -66,6 +66,8 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 
 **Systematic offset from the riser order.** On the first extracted integ1 the offset bench read +38.3 uV at tt without mismatch, where the schematic reads exactly 0, and the first eight mismatch samples had a mean of about +31 uV, which would have put the offset row over 150 uV (local runs of 2026-12-22). A comparison of the extracted netlist twin by twin found RIGHTN's riser beside SUMP's for the height of the block (2.30 fF against 0.41 fF from RIGHTP to SUMN), because the twin pairs of risers stood side by side with nothing between the pairs, and 7.7 fF more from SUMP than from SUMN to VSS, from the order of the Ci1 columns. Adding each missing twin capacitance to the extracted netlist in turn showed which mattered: 1.89 fF from RIGHTP to SUMN took the offset from 34.0 to 10.1 uV, and no other term moved it by 2 uV (32-cycle runs, tt). Each pair of risers now stands between two VSS shields and Ci1 runs P N N P N P P N; the nominal offset reads 9.3 uV on the same 32-cycle run. Settle at ss_hot went from 159.6 to 169.8 uV, and the alternating part of the chopper error from 0.86e-5 to 1.21e-5 to 1.07e-5 to 1.19e-5 (gulchop_integ1, local run).
 
+**Random offset over the limit on the extracted integ1.** With the shields in, the offset row read a mean of +23.7 uV and 132.8 uV at 3 sigma over its 20 samples, |mean| + 3 sigma 156.5 uV against 150 (a local `.ci/run` of commit 3ca26ed, stopped after its offset and modulator runs). Short runs of the schematic (cycles 16 to 48, tt) found which devices carry it. Given one sigma of the kit's mismatch one device at a time, the ph2e switch moved the offset by 14.8 uV for 3 nm of gate length and 1.05 uV for each mV of threshold, the ph1e switch by 7.5 uV for 3 nm, and one nMOS of the input chopper by 12.6 uV for 3 nm but 0.04 uV for each mV; 1 mV at OTA1's input moved it by 0.6 uV. Runs with mismatch on one group of devices at a time (three seeds a group) agreed: the ph2e pair, the input chopper and the ph1e pair carry it, and the plate switches, the output chopper, OTA1's core and its CMFB switches stay under 7 uV. The chopper's share grew with the gate width (5.8, 12.6 and 22.6 uV for 1, 2 and 4 um) and hardly with the length (10.8 uV at 2 um and 0.9 um), so it follows the mismatch of the gate area, not of the threshold. The input chopper's gates are now 1.5 um, which takes OTA1's margin between the phases at ss_hot from 69.8 to 66.5 degrees (1 um gave 60.9, 1.25 um 64.1), and the ph1e switches 1.2 um, which still settle in ph1 with about twelve time constants at ss. The ph2e switches stay at 3.6 um, which settle needs at ss_hot.
+
 **Swapped reference on a plate switch.** The layout's table of plate switches had REFP and REFN swapped on the LEFTN DAC switches. LVS found it, and the table now follows the schematic.
 
 **First DRC errors.** Thick-oxide regions of neighbouring devices stood 0.8 um apart against 0.86 um (TGO.e), single-finger gate contacts broke M1.d and V1.c1, and the 2.015 um Cg units put metal off the grid. Each row now has one thick-oxide region, the gate Metal1 bar is 0.4 um, and the Cg centres are rounded to 10 nm.

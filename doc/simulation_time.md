@@ -95,3 +95,21 @@ At tt the source resistance moves the power by 0.01 % and the peak swing by less
 ## Chosen setting
 
 The benches use trapezoidal steps at reltol=3e-4 with KLU and the breakpoint sources. This halves the CPU time at tt and cuts it to a third at ss_cold, and x2 stays within 0.8 mV of the reference until the first flip. It misses the aim of 15 CPU minutes at tt and 20 at ss_cold, with 21.5 to 22.5 minutes at tt and 21.3 to 23.1 at ss_cold. Trapezoidal steps at 1e-3 would take about 15 minutes at tt by their iteration count, but their drift flips a bit within the first 40 cycles. Gear at 1e-3 takes 20.1 minutes at tt and still stops at ff_cold. NaN stops no longer hold the setting back. What does is the number of steps that the charge transfer after each clock edge needs for x2 to stay within 1 mV.
+
+## With the extracted integ1
+
+Once integ1 was drawn, every bench that holds it simulates its extraction, about 1,200 parasitic capacitors more than the schematic. One modulator run at tt on the extraction before the riser shields took 32.4 CPU minutes against 21.5 on the schematic (local run of 2026-12-22, 8 to 9 simulations sharing 8 cores), and the offset bench, integ1 alone over 272 cycles, 9.5 CPU minutes against 4.3. The CI record in the README has the figures of the present netlist.
+
+## Tolerance of the offset bench
+
+The offset bench reads a drift of a few hundred microvolts between x1P and x1N over 256 cycles, so its tolerance was checked apart from the modulator's. Short runs on the shielded extraction at tt stopped after cycle 48 and read the drift from cycle 16 to 48 (32 cycles, so one microvolt of x1 is 0.125 uV of offset). The second column is the nominal run, the third the first mismatch sample.
+
+| Setting | Nominal offset | Sample 1 offset | CPU s, nominal | CPU s, sample 1 |
+|---|---|---|---|---|
+| gear 1e-4, the bench's | 9.25 uV | 26.38 uV | 119 | 112 |
+| gear 5e-4 | 9.13 uV | 31.38 uV | 65 | 70 |
+| gear 1e-3 | 8.88 uV | 26.50 uV | 55 | 55 |
+| trap 3e-4 | not finished | | over 540 | |
+| gear 1e-4 with KLU | not finished | | over 850 | |
+
+At 5e-4 the mismatch sample moved by 5 uV while 1e-3 stayed within 0.4 uV, so the error of the looser settings is not steady enough to trust over 20 samples, and the bench keeps gear at 1e-4. The same sample over the full 256 cycles reads 27.13 uV. Trapezoidal steps and KLU were stopped after the times shown, over four and over seven times the reference's, and were not looked into further.
