@@ -64,7 +64,7 @@ make test     # the Python tests, then signoff run on every configuration in sig
 
 ## Design
 
-The loop is x1 <- x1 + a1 (u - y) - g x2 and x2 <- x2 + a2 x1 - b2 y, with a1 = a2 = 0.25, b2 = 0.125 and g = 8e-4, in units of the 1.0 V reference. Cs1 (2 pF) takes the input in ph1 and the reference in ph2, so the ones-density does not depend on capacitor matching. The chopper around OTA1 reverses once a period while the summing nodes are isolated, in the gap between the fall of ph1e and the rise of ph2e. The paths bench reads the weights from the charge each path moves: a1 = 0.2494, a2 = 0.2498 and b2 = 0.1247, and g = 8.05e-4 on the schematic and 7.81e-4 on the extracted integ1 (tt).
+The loop is x1 <- x1 + a1 (u - y) - g x2 and x2 <- x2 + a2 x1 - b2 y, with a1 = a2 = 0.25, b2 = 0.125 and g = 8e-4, in units of the 1.0 V reference. Cs1 (2 pF) takes the input in ph1 and the reference in ph2, so the ones-density does not depend on capacitor matching. The chopper around OTA1 reverses once a period while the summing nodes are isolated, in the gap between the fall of ph1e and the rise of ph2e. The paths bench reads the weights from the charge each path moves: a1 = 0.2494, a2 = 0.2498 and b2 = 0.1247, and g = 8.05e-4 on the schematic and 7.79e-4 on the extracted integ1 (tt; on the extraction a1 = 0.2495, a2 = 0.2498 and b2 = 0.1247, local run of 2026-12-22 on the present layout).
 
 | Block | File | Contents |
 |---|---|---|
@@ -86,7 +86,7 @@ Between the phases only Ci1 closes OTA1's loop, and its crossover then comes nea
 
 ## Offset
 
-The offset row judges integ1 alone: its drift over 256 cycles with the inputs shorted, referred to the input. What the chopper does not remove is the charge that the summing-node switches and the input chopper's gates inject, on the P and N sides alike but for their mismatch. Short runs that gave one device at a time one sigma of the kit's mismatch found that the mismatch of the gate area counts most, in the ph2e pair, the input chopper and the ph1e pair in that order, which is why the last two are as narrow as OTA1's margin and ph1's settling allow. The mean of the 20 samples, +23 uV where the schematic's nominal run reads 0, comes with the layout; the grounded riser shields took the extracted nominal run from +38 to +9 uV, before the switches were narrowed (`doc/failures.md`). The comparator's offset Vc adds to the modulator's input offset, because with g the loop has no pole at DC: on average u - y = (g/a1) x2, so Vc appears at the input as 3.2e-3 Vc, unchopped. The comparator's 20-sample offset is -7.8 to +7.6 mV at 3 sigma, so its share is about 25 uV, and the modulator's total input offset is -92 to +138 uV (mean +23 uV). That total misses the 50 uV aim, and the pending row modulator_offset lists the three attempts.
+The offset row judges integ1 alone: its drift over 256 cycles with the inputs shorted, referred to the input. What the chopper does not remove is the charge that the summing-node switches and the input chopper's gates inject, on the P and N sides alike but for their mismatch. Short runs that gave one device at a time one sigma of the kit's mismatch found that the mismatch of the gate area counts most, in the ph2e pair, the input chopper and the ph1e pair in that order, which is why the last two are as narrow as OTA1's margin and ph1's settling allow. The mean of the 20 samples is +23 uV, where the schematic's nominal run reads 0 and its 20 samples (with the earlier switch sizes) averaged +2 uV, so most of it comes with the layout; the grounded riser shields took the extracted nominal run from +38 to +9 uV, before the switches were narrowed (`doc/failures.md`). The comparator's offset Vc adds to the modulator's input offset, because with g the loop has no pole at DC: on average u - y = (g/a1) x2, so Vc appears at the input as 3.2e-3 Vc, unchopped. The comparator's 20-sample offset is -7.8 to +7.6 mV at 3 sigma, so its share is about 25 uV, and the modulator's total input offset is -92 to +138 uV (mean +23 uV). That total misses the 50 uV aim, and the pending row modulator_offset lists the attempts.
 
 ## Layout
 
@@ -112,7 +112,7 @@ The modulator benches drive the inputs through 100 ohm and 1 nF, the reference t
 
 ## Run time
 
-One local run of `.ci/run` on a clean clone of commit efcee80, with an empty HOME, on this machine (8 cores), 2026-12-22: 71.8 minutes of wall time and 446.7 CPU minutes in all (user and system time of every process it started, read with `/usr/bin/time -v`). The aims are at most 30 minutes on 8 cores and at most 160 CPU minutes, so that a 2-core machine finishes in about 85. This run misses both, by 42 minutes and by 287 CPU minutes. A 2-core machine would need about 224 minutes, over CI's 120-minute limit, and a 4-core machine about 112, just within it. The pending row simulation_time carries the miss.
+One local run of `.ci/run` on a clean clone of commit efcee80, with an empty HOME, on this machine (8 cores), 2026-12-22: 71.8 minutes of wall time and 446.7 CPU minutes in all (user and system time of every process it started, read with `/usr/bin/time -v`). The aims are at most 30 minutes on 8 cores and at most 160 CPU minutes, so that a 2-core machine finishes in about 85. This run misses both, by 42 minutes and by 287 CPU minutes. A 2-core machine would need about 224 minutes, over CI's 120-minute limit, and a 4-core machine about 112, just within it. A second run on a clean clone of commit dcb57f0, which changed only the docs, gave the same figures in 65.7 minutes and 426.5 CPU minutes (one more simulation shared the machine for its first 20 minutes). The pending row simulation_time carries the miss.
 
 Where the time goes, per run, from each run's files (eight runs shared the eight cores, so wall time is close to CPU time):
 
