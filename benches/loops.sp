@@ -275,7 +275,7 @@ CSHORT2N short2n 0 1e-18
 
 .control
 set num_threads=1
-save vcmi in1p in1n chin1p chin1n out1p out1n hin1p hchin1p in2p in2n sum2n x2p x2n hin2p hsum2n
+save vcmi in1p in1n chin1p chin1n out1p out1n x1p x1n hin1p hchin1p in2p in2n sum2n x2p x2n hin2p hsum2n
 + xi1.xota.cmsense xi1.xota.cmc xh1.xota.cmsense xh1.xota.cmc xi2.xota.cmsense xi2.xota.cmc
 + xh2.xota.cmsense xh2.xota.cmc xbias.eaout xbias.followgate replica
 + i(vinj1p) i(vinjh1p) i(vinj2p) i(vinjh2p) i(vshort1p) i(vshort1n) i(vshort2p) i(vshort2n)
@@ -400,6 +400,9 @@ meas dc mingain1 min dcgain1_db from=-0.5 to=0.5
 meas dc mingain2 min dcgain2_db from=-0.5 to=0.5
 echo "ota1_min_gain_db = $&mingain1"
 echo "ota2_min_gain_db = $&mingain2"
+set wr_singlescale
+set wr_vecnames
+wrdata loops_dcgain.dat vod1 dcgain1_db vod2 dcgain2_db
 
 * VCMI shift for 15 uA sunk
 dc iloadcmi 0 15u 1u
@@ -523,6 +526,12 @@ echo "ota2_gm_ms = $&ota2_gm"
 echo "vcmi_pm_deg = $&vcmi_pm"
 echo "vcmi_ugf_khz = $&vcmi_ugf"
 echo "vcmi_loop_dc_db = $&dccmi"
+
+* noise at OTA1's summing nodes, integrating, for the model's noise estimate
+save all
+noise v(sum1p,sum1n) vinj1p dec 20 1 10G
+setplot previous
+wrdata loops_noise.dat onoise_spectrum
 .endc
 
 .end

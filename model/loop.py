@@ -6,7 +6,8 @@
 import argparse
 
 import numpy as np
-from scipy.signal.windows import blackmanharris
+
+from . import spectrum
 
 A1 = 0.25
 A2 = 0.25
@@ -40,33 +41,8 @@ def sine(amplitude_dbfs, samples=SAMPLES, signal_bin=SIGNAL_BIN, phase=0.0):
     return 10 ** (amplitude_dbfs / 20) * np.sin(2 * np.pi * signal_bin * n / samples + phase)
 
 
-def sndr_db(bits, signal_bin=SIGNAL_BIN, osr=OSR, expected=None):
-    """SNDR in the band fs / (2 osr) of a sine at signal_bin, Blackman-Harris window.
-
-    With expected (the input's peak amplitude, signed), the fundamental must match it within
-    10 % in amplitude and sign, so a flipped or halved reference is caught.
-    """
-    bits = np.asarray(bits, dtype=float)
-    if bits.ndim != 1 or len(bits) < 4 * osr:
-        raise ValueError(f"bitstream too short: {bits.size} samples")
-    if not np.all(np.isfinite(bits)):
-        raise ValueError("bitstream holds non-finite samples")
-    window = blackmanharris(len(bits))
-    spectrum = np.fft.rfft(bits * window)
-    power = np.abs(spectrum) ** 2
-    band = len(bits) // (2 * osr)
-    signal = slice(signal_bin - 3, signal_bin + 4)
-    if signal.start < 1 or signal.stop > band:
-        raise ValueError(f"signal bin {signal_bin} is not inside the band of {band} bins")
-    if expected is not None:
-        amplitude = 2 * np.abs(spectrum[signal_bin]) / window.sum()
-        phase = np.angle(spectrum[signal_bin])
-        sign = 1.0 if abs(phase + np.pi / 2) < np.pi / 2 else -1.0
-        if abs(sign * amplitude - expected) > 0.1 * abs(expected):
-            raise ValueError(f"fundamental {sign * amplitude:.4f} against an input of {expected:.4f}")
-    signal_power = power[signal].sum()
-    noise_power = power[1:band].sum() - signal_power
-    return 10 * np.log10(signal_power / noise_power)
+def sndr_db(bits, signal_bin=SIGNAL_BIN, osr=OSR, expected=None, phase=0.0):
+    return spectrum.sndr_db(bits, signal_bin, osr, expected, phase)
 
 
 def peak_sndr_db(leak=0.0, alternating=0.0, levels=(-6, -5, -4, -3), phases=8):
