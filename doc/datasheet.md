@@ -10,7 +10,7 @@ Corners tt (3.3 V, 27 C), ss_hot (3.0 V, 105 C), ff_cold (3.6 V, -40 C), ss_cold
 |---|---|---|---|---|
 | Peak SNDR near -4 dBFS, 20 kHz | 85.6 dB (ss_hot) | 86.1 dB | 86.4 dB | model |
 | Input-referred noise, 10 Hz to 20 kHz, 105 C | 11.9 uVrms | 12.0 uVrms | 12.4 uVrms (ff_cold) | model, estimate |
-| Ones-density error at +0.5 V DC, 256 cycles | | 0 % (tt) | 0.39 % | transistors, extracted integ1 |
+| Ones-density error at +0.5 V DC, 256 cycles | | 0 % (tt, local run of 010fee6) | 0.39 % (CI run of dcb57f0) | transistors, extracted integ1 |
 | Model against transistors, +0.5 V DC | | 0 % (tt) | | model and transistors; other corners not run yet |
 | Residual offset of integ1, mean +/- 3 sigma | -88.7 uV | +23.4 uV mean | +135.5 uV | transistors, extracted integ1, 20 samples |
 | Analog power | | 1.92 mW | | transistors, extracted integ1 |
