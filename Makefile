@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := build/signoff/gulchop.sim.modulator/spec/modulator/tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all modulator test pytest signoff corners layout layout-plot clean
+.PHONY: all modulator test pytest signoff corners layout layout-plot flow clean
 
 all: modulator
 
@@ -39,6 +39,10 @@ signoff: layout
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/gds/integ1.gds doc/integ1_layout.png
+
+# the decimator through the kit's OpenROAD flow, outside sign-off (build/flow)
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build

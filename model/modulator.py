@@ -8,10 +8,10 @@ Both integrators delay by one sample, in units of the 1.0 V differential referen
 
 leak and k are the finite-gain pole and gain error of each integrator at its own output, e the
 chopper reversal error (leak part plus the part that alternates with the state), s the part of
-integ1's step that has not settled at the end of ph2 (slew-limited, then exponential; integ2's
-share is shaped by the first integrator and left out), r the
+integ1's step that has not settled at the end of ph2 (slew-limited, then exponential), r the
 reference after the charge that Cs1 draws from its 10 ohm pins, v the seeded input-referred
-thermal noise and trip the comparator's threshold after each decision.
+thermal noise and trip the comparator's threshold after each decision. integ2's settling error
+is shaped by the first integrator and left out.
 """
 
 import json

@@ -61,7 +61,7 @@ XCS1N4 RIGHTN LEFTN integ1_unit
 * on REFP and REFN, stays on the floating right plates and is cleared in ph1. They are 3.6 um
 * (about 1.2 ns with Cs1), because at 1.8 um the right plate recharged too slowly after the ph2
 * feedthrough step and settle missed at ss_hot. The ph1e reset switches only need to settle
-* within ph1 (about 7.5 ns with Cs1 at ss, twelve time constants) and are 1.2 um, because their
+* within ph1 (about twelve time constants at ss by hand estimate) and are 1.2 um, because their
 * injection on the right plates is integrated in ph2 as offset that the chopper does not remove,
 * and its mismatch grows with the width.
 XMCMP RIGHTP PH1E VCMI VSS sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u

@@ -43,19 +43,19 @@ A first version of the bench took its cycles without a reversal right after the 
 
 ## Cost in the loop
 
-`python3 -m model.loop` runs the sampled loop of the architecture (a1 = a2 = 0.25, b2 = 0.125, g = 8e-4) with the error applied at every reversal. It reads the SQNR in 20 kHz from a 2^17-sample record with a Blackman-Harris window, averaged over sixteen starting phases of the sine, and takes the peak over -6 to -3 dBFS. One record scatters by about 0.5 dB, and the mean of sixteen by about 0.2 dB, so costs smaller than that cannot be told from zero. This run used `--phases=16`:
+`python3 -m model.loop` runs the sampled loop of the architecture (a1 = a2 = 0.25, b2 = 0.125, g = 8e-4) with the error applied at every reversal. It reads the SQNR in 20 kHz from a 2^17-sample record with a Blackman-Harris window, with the same measurement code as the model bench (`model/spectrum.py`), averaged over sixteen starting phases of the sine, and takes the peak over -6 to -3 dBFS. One record scatters by about 0.5 dB, and the mean of sixteen by about 0.2 dB, so costs smaller than that cannot be told from zero. The table is one run of `python3 -m model.loop --phases=16` with every error below (commit 2877755, 27 s):
 
 | Error per reversal | Peak SQNR | Cost against the ideal loop |
 |---|---|---|
-| none | 88.32 dB | |
-| leak -7.2e-5 (ff_cold above) | 88.46 dB | within the scatter |
-| leak -4.8e-5 | 88.57 dB | within the scatter |
-| alternating 7.4e-6 | 88.38 dB | within the scatter |
-| alternating 1e-5 | 88.28 dB | within the scatter |
-| alternating 1.3e-5 (extracted, a separate run) | 88.39 dB against 88.32 dB | within the scatter |
-| leak -4.2e-5 (extracted, the same run) | 88.49 dB against 88.32 dB | within the scatter |
+| none | 88.31 dB | |
+| leak -7.2e-5 (ff_cold, schematic) | 88.45 dB | within the scatter |
+| leak -4.8e-5 | 88.56 dB | within the scatter |
+| leak -4.2e-5 (extracted) | 88.48 dB | within the scatter |
+| alternating 7.4e-6 | 88.36 dB | within the scatter |
+| alternating 1e-5 | 88.27 dB | within the scatter |
+| alternating 1.3e-5 (extracted) | 88.37 dB | within the scatter |
 | leak 2.2e-3 (first circuit, tt) | 88.26 dB | within the scatter |
-| leak 3.2e-3 (first circuit, ff_cold) | 88.11 dB | 0.2 dB |
-| alternating 1e-3 | 80.00 dB | 8.3 dB |
+| leak 3.2e-3 (first circuit, ff_cold) | 88.10 dB | 0.2 dB |
+| alternating 1e-3 | 80.03 dB | 8.3 dB |
 
-The measured errors therefore cost nothing that the loop can show, while an alternating error of 1e-3 would have taken 8 dB, which is why the model carries both parts. These are figures of the ideal loop with one error added; the model with every block's parameters comes later, and it takes the two parts from settle on the extracted integ1.
+The measured errors therefore cost nothing that the loop can show, while an alternating error of 1e-3 would have taken 8 dB, which is why the model carries both parts. These are figures of the ideal loop with one error added. The modulator model (`model/modulator.py`) takes both parts from settle on the extracted integ1 at each corner, together with every other block's parameters.

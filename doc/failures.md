@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure met while bringing gulchop up, with its cause and the fix that went in. All of them were seen in ngspice on the schematic.
+Each failure met while bringing gulchop up, with its cause and the fix that went in. Unless a note says otherwise, it was seen in ngspice on the schematic.
 
 ## Comparator
 
@@ -66,7 +66,7 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 
 **Systematic offset from the riser order.** On the first extracted integ1 the offset bench read +38.3 uV at tt without mismatch, where the schematic reads exactly 0, and the first eight mismatch samples had a mean of about +31 uV, which would have put the offset row over 150 uV (local runs of 2026-12-22). A comparison of the extracted netlist twin by twin found RIGHTN's riser beside SUMP's for the height of the block (2.30 fF against 0.41 fF from RIGHTP to SUMN), because the twin pairs of risers stood side by side with nothing between the pairs, and 7.7 fF more from SUMP than from SUMN to VSS, from the order of the Ci1 columns. Adding each missing twin capacitance to the extracted netlist in turn showed which mattered: 1.89 fF from RIGHTP to SUMN took the offset from 34.0 to 10.1 uV, and no other term moved it by 2 uV (32-cycle runs, tt). Each pair of risers now stands between two VSS shields and Ci1 runs P N N P N P P N; the nominal offset reads 9.3 uV on the same 32-cycle run. Settle at ss_hot went from 159.6 to 169.8 uV, and the alternating part of the chopper error from 0.86e-5 to 1.21e-5 to 1.07e-5 to 1.19e-5 (gulchop_integ1, local run).
 
-**Random offset over the limit on the extracted integ1.** With the shields in, the offset row read a mean of +23.7 uV and 132.8 uV at 3 sigma over its 20 samples, |mean| + 3 sigma 156.5 uV against 150 (a local `.ci/run` of commit 3ca26ed, stopped after its offset and modulator runs). Short runs of the schematic (cycles 16 to 48, tt) found which devices carry it. Given one sigma of the kit's mismatch one device at a time, the ph2e switch moved the offset by 14.8 uV for 3 nm of gate length and 1.05 uV for each mV of threshold, the ph1e switch by 7.5 uV for 3 nm, and one nMOS of the input chopper by 12.6 uV for 3 nm but 0.04 uV for each mV; 1 mV at OTA1's input moved it by 0.6 uV. Runs with mismatch on one group of devices at a time (three seeds a group) agreed: the ph2e pair, the input chopper and the ph1e pair carry it, and the plate switches, the output chopper, OTA1's core and its CMFB switches stay under 7 uV. The chopper's share grew with the gate width (5.8, 12.6 and 22.6 uV for 1, 2 and 4 um) and hardly with the length (10.8 uV at 2 um and 0.9 um), so it follows the mismatch of the gate area, not of the threshold. The input chopper's gates are now 1.5 um, which takes OTA1's margin between the phases at ss_hot from 69.8 to 66.5 degrees (1 um gave 60.9, 1.25 um 64.1), and the ph1e switches 1.2 um, which still settle in ph1 with about twelve time constants at ss. The ph2e switches stay at 3.6 um, which settle needs at ss_hot.
+**Random offset over the limit on the extracted integ1.** With the shields in, the offset row read a mean of +23.7 uV and 132.8 uV at 3 sigma over its 20 samples, |mean| + 3 sigma 156.5 uV against 150 (a local `.ci/run` of commit 3ca26ed, stopped after its offset and modulator runs). Short runs (cycles 16 to 48, tt) found which devices carry it, with the length steps on the schematic and the threshold steps on the extracted netlist. Given one sigma of the kit's mismatch one device at a time, the ph2e switch moved the offset by 14.8 uV for 3 nm of gate length and 1.05 uV for each mV of threshold, the ph1e switch by 7.5 uV for 3 nm, and one nMOS of the input chopper by 12.6 uV for 3 nm but 0.04 uV for each mV; 1 mV at OTA1's input moved it by 0.6 uV. Runs with mismatch on one group of devices at a time (three seeds a group) agreed: the ph2e pair, the input chopper and the ph1e pair carry it, and the plate switches, the output chopper, OTA1's core and its CMFB switches stay under 7 uV. The chopper's share grew with its gate width (5.8, 12.6 and 22.6 uV for widths of 1, 2 and 4 um) and hardly changed with its gate length (10.8 uV at lengths of 2 um and of 0.9 um), so it follows the mismatch of the gate area, not of the threshold. The input chopper's gates are now 1.5 um, which takes OTA1's margin between the phases at ss_hot from 69.8 to 66.5 degrees (1 um gave 60.9, 1.25 um 64.1), and the ph1e switches 1.2 um, which still settle in ph1 with about twelve time constants at ss (hand estimate). The ph2e switches stay at 3.6 um, which settle needs at ss_hot.
 
 **Swapped reference on a plate switch.** The layout's table of plate switches had REFP and REFN swapped on the LEFTN DAC switches. LVS found it, and the table now follows the schematic.
 
@@ -85,6 +85,14 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 **Supply ramp at ss_cold.** On the present netlist gear at reltol=1e-4 stopped at ss_cold at 0.314 us of the supply ramp. A bench source whose breakpoints crowd near 0.3 us of the ramp lets it run through.
 
 **Looser tolerances stopped at clock edges, then drifted.** Gear at 1e-3 stopped 2.5 to 33 ns after clock edges, and trapezoidal steps at 3e-4 stopped at ff_cold in cycle 13. After a long step across a clock-generator transition the PSP model returns NaN, and ngspice starts every retry from it. Bench sources with breakpoints 0.5 to 11.5 ns after each clock edge keep the steps short there, and trapezoidal steps at 3e-4 with KLU now run through at every corner in about half the CPU time of gear at 1e-4 (a third at ss_cold). Faster settings let x2 drift during each charge transfer (about 10 uV a cycle with gear at 1e-3) until a close decision flips, so their bits part from the reference after 37 to 144 cycles. chgtol=1e-13 stopped within five cycles. The chosen setting still parts from gear at 1e-4 at cycles 164 to 177, and the time target is missed (`doc/simulation_time.md`).
+
+## Model and decimator
+
+**Sinc3 window one bit late.** The first sinc3 fed its combs from the third integrator's register, so every window lagged the Python reference by one bit and the valid words after reset were one bit short. The cocotb bench found it word by word on the sine and post-reset streams. The combs now take the integrator's next value, and the bench reads no failure.
+
+**No noise spectrum from loops.** The loops deck saved a short list of vectors for its AC runs, and the later .noise run then gave no output spectrum to write. After a .noise run the current plot is the integrated noise, so the spectrum also needs `setplot previous`. The deck now says `save all` before .noise and goes back one plot before `wrdata`.
+
+**Standard cells missing in the command benches.** The model's block simulations build their decks from the sign-off header and netlist, which hold our own cells but not the kit's standard cells that some benches load the blocks with. Those decks stopped on unknown subcircuits. The kit's standard-cell netlist is now included whenever a deck instantiates an sg13g2_ cell.
 
 ## Chopper
 

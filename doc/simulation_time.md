@@ -1,6 +1,6 @@
 # Simulation time of the whole modulator
 
-The modulator benches run the whole modulator for 58 us, a 1 us supply ramp followed by 32 cycles of settling and 256 counted cycles. This note records what was tried to shorten that run. All runs are on the schematic, local runs of 2026-12-22, on one snapshot of the netlist taken before the first integrator was drawn, with ngspice-45 and one thread a run. The input is u = 0.5 except in the modulator_minus rows (u = -0.8). The machine ran 8 to 10 simulations on 8 cores throughout, so CPU minutes carry about 15 % of scatter, and the Newton iteration counts are the steadier measure.
+The modulator benches run the whole modulator for 58 us, a 1 us supply ramp followed by 32 cycles of settling and 256 counted cycles. This note records what was tried to shorten that run. All runs are on the schematic, local runs of 2026-12-22, on one snapshot of the netlist taken before the first integrator was drawn, with ngspice-45 and one thread a run. The input is u = 0.5 except in the modulator_minus rows (u = -0.8). The machine ran eight to ten ngspice runs on its 8 cores throughout, so CPU minutes carry about 15 % of scatter, and the Newton iteration counts are the steadier measure.
 
 ## Where the time goes
 
@@ -98,7 +98,7 @@ The benches use trapezoidal steps at reltol=3e-4 with KLU and the breakpoint sou
 
 ## With the extracted integ1
 
-Once integ1 was drawn, every bench that holds it simulates its extraction, about 1,200 parasitic capacitors more than the schematic. One modulator run at tt on the extraction before the riser shields took 32.4 CPU minutes against 21.5 on the schematic (local run of 2026-12-22, 8 to 9 simulations sharing 8 cores), and the offset bench, integ1 alone over 272 cycles, 9.5 CPU minutes against 4.3. The CI record in the README has the figures of the present netlist.
+Once integ1 was drawn, every bench that holds it simulates its extraction, about 1,200 parasitic capacitors more than the schematic. One modulator run at tt on the extraction before the riser shields took 32.4 CPU minutes against 21.5 on the schematic (local run of 2026-12-22, with eight or nine ngspice runs sharing the 8 cores), and the offset bench, integ1 alone over 272 cycles, 9.5 CPU minutes against 4.3. The CI record in the README has the figures of the present netlist.
 
 ## Tolerance of the offset bench
 
