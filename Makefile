@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := build/signoff/gulchop.sim.modulator/spec/modulator/tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all modulator test pytest signoff corners layout layout-plot flow clean
+.PHONY: all modulator test pytest signoff corners layout layout-plot flow records clean
 
 all: modulator
 
@@ -43,6 +43,22 @@ layout-plot: layout
 # the decimator through the kit's OpenROAD flow, outside sign-off (build/flow)
 flow:
 	bash flow/run.sh
+
+# the model's longer records and the datasheet curves, outside CI: doc/records.md and its PNGs.
+# A corner's model bench runs only while its parameters are missing, all four at once with one thread each.
+records: layout
+	mkdir -p build/records
+	for corner in tt ss_hot ff_cold ss_cold; do \
+		folder=build/records/$$corner; \
+		test -f $$folder/spec/model/$$corner/parameters.json \
+			-a -f $$folder/spec/model/$${corner}_temp_105/parameters.json && continue; \
+		rm -f $$folder.status; \
+		echo "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')" > $$folder.commit; \
+		( start=$$(date +%s); \
+		  $(SIGNOFF) sim signoff/gulchop.toml model --corner $$corner -j 1 --out $$folder > $$folder.log 2>&1; \
+		  status=$$?; echo "exit $$status after $$(( $$(date +%s) - start )) s" > $$folder.status ) & \
+	done; wait
+	$(PYTHON) -m model.records build/records doc
 
 clean:
 	rm -rf build
