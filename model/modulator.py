@@ -140,10 +140,11 @@ def unsettled(step, slew_rate, tau, time):
     return np.sign(step) * start * np.exp(-(time - slewing) / tau)
 
 
-def run(p, u, seed=1, noise=True, first=None):
+def run(p, u, seed=1, noise=True, first=None, reference_resistance=REFERENCE_RESISTANCE):
     """Bitstreams (+1/-1) for input rows u, in units of the reference.
 
     first, if given, sets the first decision where x2 is exactly at the comparator's trip.
+    reference_resistance is the source resistance of each reference pin, 0 for a stiff source.
     """
     u = np.atleast_2d(np.asarray(u, dtype=float))
     rows, samples = u.shape
@@ -152,7 +153,7 @@ def run(p, u, seed=1, noise=True, first=None):
     x2 = np.zeros(rows)
     previous = np.full(rows, -1.0 if first is None else float(first))
     droop = np.zeros(rows)
-    recharge = 1 - np.exp(-1 / (FS * REFERENCE_RESISTANCE * REFERENCE_DECOUPLING))
+    recharge = 1.0 if reference_resistance == 0 else 1 - np.exp(-1 / (FS * reference_resistance * REFERENCE_DECOUPLING))
     bits = np.empty(u.shape)
     for n in range(samples):
         trip = p.comparator_offset + np.where(previous > 0, -0.5, 0.5) * p.comparator_hysteresis
