@@ -28,7 +28,7 @@ First review
      - Cs1 = 2 pF, Ci1 = 8 pF, Cg scaled with them, tail 160 uA. Slewing is budgeted as
        (Ci1 + CL) times the output change over half the tail, about 64 ns in all.
      - settle row at every corner (bench settle): 153.8 uV at ss_hot, at most 5.3 uV elsewhere,
-       in the local CI run of commit efcee80 on the extracted integ1
+       in the local CI run of commit 6c5d5ef on the extracted integ1
    * - 2
      - A noise figure read from the model's bitstream would contain quantization noise.
      - 8.8 uVrms of thermal noise added to the ideal loop reads 17.3 uVrms in band with shorted
@@ -36,7 +36,11 @@ First review
      - serious
      - The noise figure is the root-sum-square of kT/C of the netlist's Cs1, the folded OTA1
        .noise integral and the integ2 term. The bitstream noise is printed for information only.
-     - pending: the model's noise row at 105 C and its unit tests
+     - noise row (bench model, 105 C): 11.86 to 12.44 uVrms in the local CI run of commit
+       6c5d5ef, an estimate from kT/C, the folded OTA1 .noise and the integ2 term, with the
+       bitstream's noise printed for information only. The planted capacitor-unit fault moves
+       it to 20.2 to 21.6 uVrms in the same run, and ``tests/test_spectrum.py`` holds the
+       bitstream measurements to known inputs
    * - 3
      - The swing of x2 at -0.8 V depended on the first decision after power-up.
      - The first strobe sees x2 = 0. Resolving to 0 takes x2 to 1.12 V against the 1.2 V bound,
@@ -46,7 +50,7 @@ First review
        which leaves the bitstream unchanged. Swings are budgeted over both first decisions and a
        20 mV comparator offset.
      - overload_minus row (bench modulator_minus, tt, from a supply ramp): 0.70 V in the local CI
-       run of commit efcee80 on the extracted integ1, and 0.77 V in an earlier run at ss_cold on
+       run of commit 6c5d5ef on the extracted integ1, and 0.77 V in an earlier run at ss_cold on
        the schematic
    * - 4
      - The overload figure would have read the feedthrough spike of ph2.
@@ -73,7 +77,7 @@ First review
        the chopper frozen. The circuit closes that switch on ph2e, and it is 3.6 um (about
        1.2 ns) because the settle row missed at ss_hot with 2.5 ns.
      - offset row (bench offset, 20 samples at tt): -88.7 to +135.5 uV at 3 sigma in the local
-       CI run of commit efcee80 on the extracted integ1. The mismatch of the switches' gate area
+       CI run of commit 6c5d5ef on the extracted integ1. The mismatch of the switches' gate area
        carries it, the ph2e pair first, then the input chopper and the ph1e pair
        (``doc/failures.md``)
    * - 7
@@ -83,7 +87,10 @@ First review
      - moderate
      - The word is the unsigned count 2^21 times the ones-density, 0 V at 0x100000, and valid
        stays low for the first two words after reset.
-     - pending: the decimator bench (all-zero, half, all-one and post-reset streams)
+     - decimator rows (bench decimator): the cocotb bench checks every word of all-zero,
+       all-one, half, sine and mid-stream reset streams against the Python sinc3 with 0
+       failures, and the reset test reads 0 unknown outputs, in the local CI run of commit
+       6c5d5ef. The planted valid-count fault gives 14 failed checks
    * - 8
      - CI time was counted for 8 cores only.
      - About 150 CPU minutes is 75 minutes on a 2-core machine, and the fault reruns and the
@@ -91,14 +98,19 @@ First review
      - moderate
      - The budget counts faults and the flow, long benches set their minutes, and the measured
        time of every bench is recorded.
-     - CI record in the README
+     - CI record in the README: the local CI run of commit 6c5d5ef took 61.2 minutes and
+       342.9 CPU minutes with the model, the faults and the flow counted, which misses both
+       aims (pending: simulation_time)
    * - 9
      - The resonator costs DC accuracy.
      - A DC sweep of the ideal loop with g gives a gain error of -4.9e-4 and an INL of 3.6e-4 of
        full scale, where g = 0 is flat to 4e-5. No row checks it, and the code stays monotonic.
      - noted
      - The datasheet states the DC error from a model sweep.
-     - pending: the model's DC sweep in the datasheet
+     - model DC sweep (``make records``, commit c8963ae): over +/-0.8 V the corners read a
+       gain error of -479 to -513 ppm and an INL of 119 to 126 uV with g, and -62 to -95 ppm
+       and 22 to 30 uV with g = 0. The ideal loop reads -416 ppm and 96 ppm there, and -503
+       ppm and 338 ppm over +/-0.9 V, close to this finding's figures. The datasheet states it
 
 Second review
 -------------
@@ -124,7 +136,11 @@ Second review
      - The port table limits the reference source to 10 ohm a pin with 100 nF of decoupling,
        which puts the harmonic near -100 dBc. The modulator benches use exactly that source. The
        model's SNDR run must add the resistance, the decoupling and the signal-dependent charge.
-     - pending: the model's SNDR row
+     - sndr_peak row (bench model, with the 10 ohm, 100 nF source and each pin's charge):
+       85.30 dB at ss_hot in the local CI run of commit 6c5d5ef. At ss_hot near -4 dBFS over
+       eight phases the model reads 86.03 dB with a stiff source, 85.10 dB at 10 ohm and
+       80.80 dB at 50 ohm, with H3 at -92.2, -89.3 and -82.0 dBc (``make records``, commit
+       c8963ae), so 50 ohm costs more than the 4 dB worked out here
    * - 11
      - Layout parasitics of the chopped integrator never reach the SNDR figure.
      - 10 fF of unbalanced coupling from one OTA1 gate inside the chopper to one integrator
@@ -136,8 +152,9 @@ Second review
        among them, from the extracted netlist, and a modulator run uses that netlist.
      - integ1 is drawn, and settle on its extraction prints both parts of the chopper state
        error: a leak of -3.0e-5 to -4.4e-5 and an alternating part of 1.10e-5 to 1.33e-5
-       (pending: chopper_alternating). The modulator benches run on the extraction. The model
-       that takes these parameters is pending (extracted_integ1_model)
+       (pending: chopper_alternating). The modulator benches run on the extraction, and the
+       model bench takes both parts and integ1's settling from settle on the extraction at
+       each corner
 
 Review of the first circuit on transistors
 ------------------------------------------
@@ -178,9 +195,10 @@ The figures in the last column come from local runs of 2026-12-22 and say which 
      - Bench sources put breakpoints 0.5 to 11.5 ns after every clock edge and on the supply
        ramp, so trapezoidal steps at reltol=3e-4 with KLU run through at every corner. AVDD has
        its 0.5 ohm source back.
-     - ``doc/simulation_time.md``: 21.5 to 23.1 CPU minutes a run on the schematic and 30.7 to
-       35.1 on the extracted integ1, against aims of 15 and 20; the local CI took 71.8 minutes
-       and 446.7 CPU minutes (README; pending: simulation_time)
+     - ``doc/simulation_time.md``: 21.5 to 23.1 CPU minutes a run on the schematic, and 25.0
+       to 26.7 minutes for the transistor part on the extracted integ1 in the local CI run of
+       commit 6c5d5ef, against aims of 15 and 20. That run took 61.2 minutes and 342.9 CPU
+       minutes in all (README; pending: simulation_time)
    * - 14
      - The comparator's offset reaches the input through the resonator.
      - The 8u/0.6u pair gave ±20.3 mV at 3 sigma over 20 samples, 65 uV at the modulator's
@@ -189,8 +207,9 @@ The figures in the last column come from local runs of 2026-12-22 and say which 
      - The pair is 32u/1.2u and the latch 8u/0.9u, for -7.8 to +7.7 mV, 25 uV at the input. A
        project row holds the comparator's offset within ±12 mV.
      - comparator_offset row (comparator_decision, 20 samples, schematic): -7.77 to +7.65 mV in
-       the local CI run. With integ1's residual of -88.7 to +135.5 uV (extracted) the total,
-       -92 to +138 uV, stays over its 50 uV aim (pending: modulator_offset)
+       the local CI run of commit 6c5d5ef. With integ1's residual of -88.7 to +135.5 uV
+       (extracted) the total, -92 to +138 uV, stays over its 50 uV aim (pending:
+       modulator_offset)
    * - 15
      - OTA1's stability was checked in one configuration only.
      - With integ1's own switches, between the phases (Ci1 feedback, no Cs1) the margin read
@@ -199,7 +218,7 @@ The figures in the last column come from local runs of 2026-12-22 and say which 
      - A lead network on each OTA1 output (0.4 pF with 2 kohm to VSS). loops is built from
        integ1's switch subcircuits and reports the worse of ph2 and the gap for each OTA.
      - loops at every corner: OTA1 at least 66.5 degrees, OTA2 68.8, common mode
-       78.0 (local CI run); 62.1 degrees for OTA1 at the crossing ss_bcs_hot
+       78.0 (local CI run of commit 6c5d5ef); 62.1 degrees for OTA1 at the crossing ss_bcs_hot
        (``doc/crossings.md``) with the input chopper's gates at 1.5 um, which the offset needs;
        OTA1 on its schematic (pending: loops_extracted)
    * - 16

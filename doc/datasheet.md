@@ -1,26 +1,123 @@
 # gulchop datasheet
 
-gulchop is a chopper-stabilized second-order switched-capacitor delta-sigma modulator on IHP SG13G2 with a sinc3 decimator. It takes a differential input of +/-1 V full scale around 1.65 V, samples at 5.12 MHz (OSR 128, 20 kHz band) and gives a one-bit stream and 22-bit words at 40 kS/s.
+gulchop is the sensor ADC of a mixed-signal microcontroller on IHP SG13G2: a chopper-stabilized, fully differential, second-order switched-capacitor delta-sigma modulator with a sinc3 decimator. It takes a differential input of +/-1 V full scale around 1.65 V, samples it at 5.12 MHz and gives a one-bit stream and 22-bit words at 40 kS/s (OSR 128, 20 kHz band). Only the first integrator is chopped, at half the sampling rate, so its offset and 1/f noise leave the baseband where bridges and thermocouples put their signal.
+
+## Features
+
+- Peak SNDR of 85.3 dB at the worst corner and 86.1 dB at typical, near -4 dBFS in 20 kHz (model)
+- Input-referred noise of 12.4 uVrms or less from 10 Hz to 20 kHz at 105 C (model, estimate)
+- Chopped first integrator with a residual offset within -89 to +136 uV at 3 sigma (extracted layout)
+- 1.92 mW from AVDD and the reference at typical (transistors)
+- AVDD 3.0 to 3.6 V on thick-oxide devices, DVDD 1.08 to 1.32 V for the bitstream and the decimator, -40 to 105 C
+- sinc3 decimator by 128 with an unsigned 22-bit word and a valid strobe
+
+## Block diagram
+
+```
+             REFP/REFN                x2 (resonator Cg)
+                 |                   +----------------------------+
+VINP/VINN -> [integ1: Cs1 -> chop -> OTA1 -> chop, Ci1] --x1--> [integ2: Cs2, Cd2, OTA2, Ci2] --x2--> [comparator] --bit--> [levelshift] --> BIT, DCLK --> [sinc3] --> data[21:0], valid
+                 ^                              ^                             strobe |
+                 +-------- DAC select (bit) ----+-----------------------------------+
+CLK --> [clkgen: ph1, ph1e, ph2, ph2e, input and output chopper phases, DAC select, strobe, DCLK]      IBIAS --> [bias: mirrors, cascode biases, VCMI, VCMO]
+```
+
+The loop is x1 <- x1 + a1 (u - y) - g x2 and x2 <- x2 + a2 x1 - b2 y, with a1 = a2 = 0.25, b2 = 0.125 and g = 8e-4, in units of the 1.0 V reference. Cs1 takes the input in ph1 and the reference in ph2, so the ones-density does not depend on capacitor matching.
+
+## Pins
+
+| Pin | Direction | Domain | Description and limits |
+|---|---|---|---|
+| VINP, VINN | in | AVDD | Differential input, +/-1 V full scale around 1.65 V. The benches drive it through 100 ohm with 1 nF |
+| REFP, REFN | in | AVDD | Reference, 2.15 V and 1.15 V (1.0 V differential). At most 10 ohm a pin with at least 100 nF of decoupling, because each pin carries a signal-dependent current of Cs1 fs (1 - u y) / 2 |
+| IBIAS | in | AVDD | 10 uA sunk into the pin |
+| CLK | in | AVDD | 5.12 MHz, AVDD CMOS levels, 50 % duty |
+| BIT | out | DVDD | Bitstream, 1 for a positive decision, valid at the rising edge of DCLK |
+| DCLK | out | DVDD | 5.12 MHz, rises at the start of ph2 |
+| clk, rst_n, bit_in | in | DVDD | Decimator clock (from DCLK), asynchronous active-low reset, bitstream (from BIT) |
+| data[21:0], valid | out | DVDD | Decimator word and its one-cycle strobe |
+| AVDD, DVDD, VSS | supply | | Analog supply 3.0 to 3.6 V, digital supply 1.08 to 1.32 V, common ground |
 
 ## Electrical characteristics
 
-Corners tt (3.3 V, 27 C), ss_hot (3.0 V, 105 C), ff_cold (3.6 V, -40 C), ss_cold (3.0 V, -40 C). Model figures come from `signoff sim signoff/gulchop.toml model` at the four corners (block simulations on the extracted integ1 and the schematic of the other blocks, local run of commit 010fee6). The noise is an estimate from kT/C and OTA1's .noise spectrum, at 105 C.
+Over the corners tt (3.3 V, 1.2 V, 27 C), ss_hot (3.0 V, 1.08 V, 105 C), ff_cold (3.6 V, 1.32 V, -40 C) and ss_cold (3.0 V, 1.08 V, -40 C), with the reference source of the pin table. Min and max are the extremes over the corners that were run, with the corner named, and typ is tt. The source says how each figure was made:
 
-| Parameter | Min | Typ (tt) | Max | Source |
-|---|---|---|---|---|
-| Peak SNDR near -4 dBFS, 20 kHz | 85.6 dB (ss_hot) | 86.1 dB | 86.4 dB | model |
-| Input-referred noise, 10 Hz to 20 kHz, 105 C | 11.9 uVrms | 12.0 uVrms | 12.4 uVrms (ff_cold) | model, estimate |
-| Ones-density error at +0.5 V DC, 256 cycles | | 0 % (tt, local run of 010fee6) | 0.39 % (CI run of dcb57f0) | transistors, extracted integ1 |
-| Model against transistors, +0.5 V DC | | 0 % (tt) | | model and transistors; other corners not run yet |
-| Residual offset of integ1, mean +/- 3 sigma | -88.7 uV | +23.4 uV mean | +135.5 uV | transistors, extracted integ1, 20 samples |
-| Analog power | | 1.92 mW | | transistors, extracted integ1 |
+- model: the loop model (`model/modulator.py`), whose parameters come from block simulations at the same corner, with integ1's extracted layout and the schematics of the other blocks
+- transistors, extracted integ1: ngspice on the whole circuit or on integ1, with integ1 as its extracted layout and every other block as its schematic with junction areas and wire estimates
+- schematic: ngspice on the block's schematic
 
-The transistor figures other than the agreement come from the CI run of commit dcb57f0, recorded in the README.
+The runs are the local `.ci/run` of commit 6c5d5ef on a clean clone (CI) and `make records` of commit c8963ae (records, `doc/records.md`), which took its parameters from the model bench at the same netlists.
 
-## Decimator word
+| Parameter | Conditions | Min | Typ | Max | Source | Run |
+|---|---|---|---|---|---|---|
+| Peak SNDR in 20 kHz | mean of two phases, peak over -6 to -3 dBFS | 85.30 dB (ss_hot) | 86.06 dB | 86.61 dB (ff_cold) | model | CI |
+| Peak SNDR in 20 kHz | mean of eight phases, peak over -6 to -3 dBFS | 85.54 dB (ss_hot) | 86.11 dB | 86.30 dB (ss_cold) | model | records |
+| SNDR, SNR and THD | -4 dBFS, 2^19 samples, ss_hot | | 85.03 dB, 86.77 dB, -89.8 dBc | | model | records |
+| Dynamic range | to SNDR = 0 dB, extrapolated | 92.5 dB (ss_hot) | 93.1 dB | 93.8 dB (ss_cold) | model | records |
+| Input-referred noise, 10 Hz to 20 kHz | inputs shorted, 105 C, estimate from kT/C and .noise | 11.86 uVrms (ss_hot) | 11.99 uVrms | 12.44 uVrms (ff_cold) | model | CI |
+| DC gain error | best-fit line over +/-0.8 V | -513 ppm (ff_cold) | -503 ppm | -479 ppm (ss_cold) | model | records |
+| INL | from that line, over +/-0.8 V, 1 ppm = 1 uV | 119 uV (ff_cold) | 122 uV | 126 uV (ss_hot) | model | records |
+| Ones-density error | +0.5 V DC, 256 cycles after 32 | 0 % (ff_cold, ss_cold) | 0.39 % | 0.39 % (ss_hot) | transistors, extracted integ1 | CI |
+| Ones-density error, and peak integrator output | -0.8 V DC, tt | | 0.23 %, 0.70 V | | transistors, extracted integ1 | CI |
+| Model against transistors | ones-density difference at +0.5 V DC | 0 % (ss_cold) | 0.39 % | 0.39 % (ss_hot, ff_cold) | model and transistors | CI |
+| Residual offset of integ1 | inputs shorted, 20 mismatch samples, tt | -88.7 uV | +23.4 uV mean | +135.5 uV | transistors, extracted integ1 | CI |
+| Comparator offset | 20 mismatch samples, tt | -7.77 mV | | +7.65 mV | schematic | CI |
+| Total input offset | integ1's residual plus 3.2e-3 of the comparator's | -92 uV | +23 uV mean | +138 uV | sum of the two rows above | CI |
+| Settling of integ1 | 0.5 V step with a chopper reversal, error at 80 ns | 0.23 uV (ff_cold) | 2.0 uV | 153.8 uV (ss_hot) | transistors, extracted integ1 | CI |
+| Start-up | OTA output common mode at cycle 32 of a supply ramp | 10.8 mV (ss_cold) | 15.9 mV | 16.5 mV (ss_hot) | transistors, extracted integ1 | CI |
+| Analog power | AVDD and reference | 1.69 mW (ss_cold) | 1.92 mW | 2.17 mW (ff_cold) | transistors, extracted integ1 | CI |
+| OTA1 / OTA2 phase margin | worse of ph2 and the gap between the phases | 66.5 / 68.8 deg | 69.4 / 69.8 deg | 70.7 / 70.5 deg | schematic | CI |
 
-The word is the unsigned count 2^21 times the ones-density: 0x000000 for all zeros, 0x100000 at 0 V, 0x200000 for all ones. valid is a one-cycle strobe every 128 DCLK cycles and stays low for the first two words after reset.
+The peak SNDR of the worst corner is 0.3 dB above the specification's 85 dB, and a two-phase mean scatters by about 0.26 dB (1 sigma) with the noise draw. The quantization noise of the loop dominates, because the ideal second-order loop reads 88.3 dB of peak SQNR (`doc/chopper_error.md`). The thermal noise and a third harmonic take the rest, and the reference droop carries most of that harmonic (-89.3 dBc at 10 ohm against -92.2 dBc with a stiff source, records). With a stiff reference source the worst corner gains about 0.9 dB (86.03 against 85.10 dB at -4 dBFS over eight phases, records), and with 50 ohm a pin it loses 4.3 dB, so the 10 ohm limit of the reference pins is a real one.
+
+The resonator g costs DC accuracy, because the loop has no pole at DC. With g = 0 the same model reads a gain error of -62 to -95 ppm and an INL of 22 to 30 uV over +/-0.8 V (records). Note that the model holds each OTA's gain at the end of its table beyond +/-0.5 V of integrator output, so it cannot show an integrator that clips. The overload level of -1.5 dBFS in the records is where the loop's own SNDR collapses, not a clipping figure.
+
+## Decimator
+
+The word is the unsigned count 2^21 times the ones-density over the sinc3 window, so the input is (word - 2^20) / 2^20 times the 1.0 V reference:
+
+| Input | Word |
+|---|---|
+| -1 V (all zeros) | 0x000000 |
+| 0 V | 0x100000 |
+| +0.5 V | 0x180000 |
+| +1 V (all ones) | 0x200000 |
+
+The decimator samples bit_in at the rising edge of clk (DCLK). valid is a one-cycle strobe every 128 clock cycles, and data holds its word until the next one. After rst_n is released the first two words are partial and valid stays low for them, so the first valid word comes with the 384th rising edge. The filter is sinc3 over 382 bits, so a step settles within three words, the group delay is 190.5 bit periods (37.2 us), and the response falls by 2.7 dB at 10 kHz and 11.8 dB at 20 kHz, which a following filter must correct where the band edge matters.
+
+The cocotb bench in Icarus checks every word against a Python reference of sinc3 on bitstreams of the sampled loop (all zeros, all ones, half, a sine and a reset in mid-stream) and reads 0 failures, and the reset test reads 0 unknown outputs (CI). The kit's OpenROAD flow routes it with 0 violations and 23,048 um2 of cells at 46 % utilisation, with a worst setup slack of 16.9 ns and a worst hold slack of 0.148 ns over the slow and fast libraries with a 5 % derate (CI).
+
+## Curves
+
+Output spectrum at -4 dBFS at the worst corner, ss_hot (model, records):
+
+![Output spectrum](spectrum_worst.png)
+
+SNDR against input level at the four corners (model, records):
+
+![SNDR against level](sndr_level.png)
+
+DC transfer error and INL with and without the resonator (model, records):
+
+![DC transfer](dc_transfer.png)
+
+Noise estimate at 105 C by term against the specification's 15 uVrms (model, CI and records):
+
+![Noise terms](noise.png)
+
+## Layout
+
+integ1 is drawn with the kit's PCells and is 353.8 x 470.0 um (166,263 um2). Ci1 stands in eight columns of four units, P N N P N P P N, with Cs1 in a common-centroid row above it, and each pair of twin risers stands between two grounded shields. The other blocks and the top level are not drawn.
+
+![integ1 layout](integ1_layout.png)
 
 ## Not characterised
 
-The output spectrum, SNDR against input level, the DC transfer with its INL (design review finding 9) and the decimator's OpenROAD flow are not made yet, and the agreement row has been run at tt only.
+- Noise on transistors. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from kT/C and OTA1's .noise, and OTA2's share is a hand estimate of 16kT/(3 gm).
+- The model under mismatch. The model runs with the nominal block parameters at each corner, and mismatch enters only the offset rows on transistors.
+- PSRR, CMRR, input current, clock jitter and aliasing of out-of-band inputs.
+- The model at the crossing corners. Only the blocks' shortest benches ran there (`doc/crossings.md`).
+- OTA1's stability on the extracted layout. The loops bench simulates OTA1's schematic inside integ1's switch subcircuits.
+- The decimator after the flow in gate-level simulation. It is timed by static timing analysis only.
+- Offset drift over temperature. The mismatch samples ran at tt only.
+- The 2-1 cascade, which is the next work.
