@@ -13,7 +13,7 @@ CLK --> [clkgen: ph1, ph1e, ph2, ph2e, input and output chopper phases, DAC sele
 
 ## Results
 
-The figures below come from one local run of `.ci/run` on a clean clone (2026-12-22, commit 6c5d5ef), in which both configurations read `SIGNOFF PASS`. Each row holds at every corner (tt, ss_hot, ff_cold, ss_cold) unless it names one, and the margin is taken at the worst corner. The source says how the figure was made: the model (`model/modulator.py`, with its parameters from block simulations at the same corner on integ1's extracted layout and the other blocks' schematics), the transistors with integ1 as its extracted layout (each run's cells.spice holds Magic's extraction of integ1, although signoff's own table for this configuration, whose kind is models, labels every row "schematic"), the schematic alone, or the logic.
+The figures below come from one local run of `.ci/run` on a clean clone (2026-12-22, commit 6c5d5ef), in which both configurations read `SIGNOFF PASS`. The later commits change the docs, the records (which run outside CI), the pending list and a default argument of the model's run. On a clean clone of commit 90ff181 the Python tests pass (64), `signoff lock` passes, and `signoff sim` of the model bench at ss_hot reads the same 85.3023 dB and 11.8562 uVrms; the whole `.ci/run` was not repeated there. Each row holds at every corner (tt, ss_hot, ff_cold, ss_cold) unless it names one, and the margin is taken at the worst corner. The source says how the figure was made: the model (`model/modulator.py`, with its parameters from block simulations at the same corner on integ1's extracted layout and the other blocks' schematics), the transistors with integ1 as its extracted layout (each run's cells.spice holds Magic's extraction of integ1, although signoff's own table for this configuration, whose kind is models, labels every row "schematic"), the schematic alone, or the logic.
 
 | Row | Limit | Worst figure | Where | Margin | Source |
 |---|---|---|---|---|---|
