@@ -140,7 +140,8 @@ Second review
        85.30 dB at ss_hot in the local CI run of commit 6c5d5ef. At ss_hot near -4 dBFS over
        eight phases the model reads 86.03 dB with a stiff source, 85.10 dB at 10 ohm and
        80.80 dB at 50 ohm, with H3 at -92.2, -89.3 and -82.0 dBc (``make records``, commit
-       c8963ae), so 50 ohm costs more than the 4 dB worked out here
+       c8963ae). 50 ohm costs 5.2 dB against a stiff source, more than the 4 dB worked out
+       here
    * - 11
      - Layout parasitics of the chopped integrator never reach the SNDR figure.
      - 10 fF of unbalanced coupling from one OTA1 gate inside the chopper to one integrator

@@ -552,6 +552,16 @@ def dc_comparison(summaries):
     return " ".join(sentences)
 
 
+def _worst_corner_failed(doc, record, result, worst):
+    if result is None:
+        doc.fail(record, "no corner gave a peak SNDR to pick the worst by")
+        return True
+    if "failure" in result:
+        doc.fail(f"{record} at {worst}", result["failure"])
+        return True
+    return False
+
+
 def write_long(doc, result, worst, curves):
     orders = [f"H{order}" for order in HARMONICS]
     doc.add("## Long spectrum", "",
@@ -560,11 +570,7 @@ def write_long(doc, result, worst, curves):
             f"The window and the bins are those of spectrum.sndr_db (Blackman-Harris, 7 bins for the signal, the "
             f"first 4 left out), and its SNDR is checked against spectrum.sndr_db. THD sums the harmonics "
             f"{orders[0]} to {orders[-1]}, 7 bins each, and SNR leaves them out of the noise.", "")
-    if result is None:
-        doc.fail("Long spectrum", "no corner gave a peak SNDR to pick the worst by")
-        return
-    if "failure" in result:
-        doc.fail(f"Long spectrum at {worst}", result["failure"])
+    if _worst_corner_failed(doc, "Long spectrum", result, worst):
         return
     doc.add("| Phase | SNDR (dB) | SNR (dB) | THD (dBc) | " + " | ".join(f"{order} (dBc)" for order in orders) + " |",
             "|---" * (4 + len(orders)) + "|")
@@ -592,11 +598,7 @@ def write_reference(doc, result, worst):
             "100 nF of decoupling. The worst corner runs at the bench's sine and "
             f"{LONG_LEVEL_DBFS:g} dBFS, {PEAK_PHASES} starting phases and seed {SEED}, with the source resistance "
             "of each pin set to each value below and nothing else changed.", "")
-    if result is None:
-        doc.fail("Reference source", "no corner gave a peak SNDR to pick the worst by")
-        return
-    if "failure" in result:
-        doc.fail(f"Reference source at {worst}", result["failure"])
+    if _worst_corner_failed(doc, "Reference source", result, worst):
         return
     doc.add("| Source resistance a pin | SNDR (dB), mean of 8 phases | Scatter (1 sigma) | H3 (dBc) |",
             "|---|---|---|---|")

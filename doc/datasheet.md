@@ -83,7 +83,7 @@ The word is the unsigned count 2^21 times the ones-density over the sinc3 window
 | +0.5 V | 0x180000 |
 | +1 V (all ones) | 0x200000 |
 
-The decimator samples bit_in at the rising edge of clk (DCLK). valid is a one-cycle strobe every 128 clock cycles, and data holds its word until the next one. After rst_n is released the first two words are partial and valid stays low for them, so the first valid word comes with the 384th rising edge. The filter is sinc3 over 382 bits, so a step settles within three words, the group delay is 190.5 bit periods (37.2 us), and the response falls by 2.7 dB at 10 kHz and 11.8 dB at 20 kHz, which a following filter must correct where the band edge matters.
+The decimator samples bit_in at the rising edge of clk (DCLK). valid is a one-cycle strobe every 128 clock cycles, and data holds its word until the next one. After rst_n is released the first two words are partial and valid stays low for them, so the first valid word comes with the 384th rising edge. The filter is sinc3 over 382 bits, so the fourth word after an input step is fully settled (the third where the step falls within two bits after a word), the group delay is 190.5 bit periods (37.2 us), and the response falls by 2.7 dB at 10 kHz and 11.8 dB at 20 kHz, which a following filter must correct where the band edge matters.
 
 The cocotb bench in Icarus checks every word against a Python reference of sinc3 on bitstreams of the sampled loop (all zeros, all ones, half, a sine and a reset in mid-stream) and reads 0 failures, and the reset test reads 0 unknown outputs (CI). The kit's OpenROAD flow routes it with 0 violations and 23,048 um2 of cells at 46 % utilisation, with a worst setup slack of 16.9 ns and a worst hold slack of 0.148 ns over the slow and fast libraries with a 5 % derate (CI).
 

@@ -88,7 +88,7 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 
 ## Model and decimator
 
-**Sinc3 window one bit late.** The first sinc3 fed its combs from the third integrator's register, so every window lagged the Python reference by one bit and the valid words after reset were one bit short. The cocotb bench found it word by word on the sine and post-reset streams. The combs now take the integrator's next value, and the bench reads no failure.
+**Sinc3 window off by one bit.** The first sinc3 fed its combs from the third integrator's register, so every window was shifted by one bit against the Python reference and the first valid word after reset was one bit short. The cocotb bench found words that differed from the reference. The combs now take the integrator's next value, and the bench reads no failure.
 
 **No noise spectrum from loops.** The loops deck saved a short list of vectors for its AC runs, and the later .noise run then gave no output spectrum to write. After a .noise run the current plot is the integrated noise, so the spectrum also needs `setplot previous`. The deck now says `save all` before .noise and goes back one plot before `wrdata`.
 
