@@ -98,9 +98,9 @@ First review
      - moderate
      - The budget counts faults and the flow, long benches set their minutes, and the measured
        time of every bench is recorded.
-     - CI record in the README: the local CI run of commit 6c5d5ef took 61.2 minutes and
-       342.9 CPU minutes with the model, the faults and the flow counted, which misses both
-       aims (pending: simulation_time)
+     - CI record in the README: the last local CI run, of commit 3beb2ef, took 61.5 minutes
+       and 379.3 CPU minutes with the model, the faults and the flow counted, which misses
+       both aims (pending: simulation_time)
    * - 9
      - The resonator costs DC accuracy.
      - A DC sweep of the ideal loop with g gives a gain error of -4.9e-4 and an INL of 3.6e-4 of
@@ -198,8 +198,8 @@ The figures in the last column come from local runs of 2026-12-22 and say which 
        its 0.5 ohm source back.
      - ``doc/simulation_time.md``: 21.5 to 23.1 CPU minutes a run on the schematic, and 25.0
        to 26.7 minutes for the transistor part on the extracted integ1 in the local CI run of
-       commit 6c5d5ef, against aims of 15 and 20. That run took 61.2 minutes and 342.9 CPU
-       minutes in all (README; pending: simulation_time)
+       commit 6c5d5ef, against aims of 15 and 20. The last CI run, of commit 3beb2ef, took 61.5
+       minutes and 379.3 CPU minutes in all (README; pending: simulation_time)
    * - 14
      - The comparator's offset reaches the input through the resonator.
      - The 8u/0.6u pair gave ±20.3 mV at 3 sigma over 20 samples, 65 uV at the modulator's

@@ -13,7 +13,7 @@ CLK --> [clkgen: ph1, ph1e, ph2, ph2e, input and output chopper phases, DAC sele
 
 ## Results
 
-The figures below come from one local run of `.ci/run` on a clean clone (2026-12-22, commit 6c5d5ef), in which both configurations read `SIGNOFF PASS`. The later commits change the docs, the records (which run outside CI), the pending list and a default argument of the model's run. On a clean clone of commit 90ff181 the Python tests pass (64), `signoff lock` passes, and `signoff sim` of the model bench at ss_hot reads the same 85.3023 dB and 11.8562 uVrms; the whole `.ci/run` was not repeated there. Each row holds at every corner (tt, ss_hot, ff_cold, ss_cold) unless it names one, and the margin is taken at the worst corner. The source says how the figure was made: the model (`model/modulator.py`, with its parameters from block simulations at the same corner on integ1's extracted layout and the other blocks' schematics), the transistors with integ1 as its extracted layout (each run's cells.spice holds Magic's extraction of integ1, although signoff's own table for this configuration, whose kind is models, labels every row "schematic"), the schematic alone, or the logic.
+The figures below come from one local run of `.ci/run` on a clean clone (2026-12-22, commit 6c5d5ef), in which both configurations read `SIGNOFF PASS`. A second full run on a clean clone of commit 3beb2ef, after the later changes to the docs, the records and a default argument of the model's run, gave exactly the same figures and also read `SIGNOFF PASS` (Run time below). Each row holds at every corner (tt, ss_hot, ff_cold, ss_cold) unless it names one, and the margin is taken at the worst corner. The source says how the figure was made: the model (`model/modulator.py`, with its parameters from block simulations at the same corner on integ1's extracted layout and the other blocks' schematics), the transistors with integ1 as its extracted layout (each run's cells.spice holds Magic's extraction of integ1, although signoff's own table for this configuration, whose kind is models, labels every row "schematic"), the schematic alone, or the logic.
 
 | Row | Limit | Worst figure | Where | Margin | Source |
 |---|---|---|---|---|---|
@@ -135,24 +135,24 @@ The modulator benches drive the inputs through 100 ohm and 1 nF, the reference t
 
 ## Run time
 
-One local run of `.ci/run` on a clean clone of commit 6c5d5ef, with an empty HOME, on this machine (8 cores), 2026-12-22: 61.2 minutes of wall time and 342.9 CPU minutes in all (user and system time of every process it started, read with `/usr/bin/time -v`). For its first 20 minutes the machine also ran the four model benches of a `make records` and one model run, up to five processes more, so its wall time and the minutes a run below are somewhat high. The aims are at most 30 minutes on 8 cores and at most 160 CPU minutes, so that a 2-core machine finishes in about 85. This run misses both, by 31 minutes and by 183 CPU minutes. A 2-core machine would need about 172 minutes, over CI's 120-minute limit, and a 4-core machine about 86. The pending row simulation_time carries the miss. The earlier run of commit efcee80, before the model, the decimator and the flow, took 71.8 minutes and 446.7 CPU minutes.
+The last full run of `.ci/run` was on a clean clone of commit 3beb2ef, with an empty HOME, on this machine (8 cores, no other load), 2026-12-22. It took 61.5 minutes of wall time and 379.3 CPU minutes in all (user and system time of every process it started, read with `/usr/bin/time -v`), and gave the same figures as the run of 6c5d5ef in the Results above. The aims are at most 30 minutes on 8 cores and at most 160 CPU minutes, so that a 2-core machine finishes in about 85. This run misses both, by 31.5 minutes and by 219 CPU minutes. A 2-core machine would need about 190 minutes, over CI's 120-minute limit, and a 4-core machine about 95. The pending row simulation_time carries the miss. The earlier run of 6c5d5ef took 61.2 minutes and 342.9 CPU minutes while up to five other processes shared the machine for its first 20 minutes, and the run of efcee80, before the model, the decimator and the flow, took 71.8 minutes and 446.7 CPU minutes.
 
-Where the time goes, in wall minutes a run from each run's files (eight runs or more shared the eight cores, so the sum, 399 minutes, is above the CPU total):
+Where the time goes in the run of 3beb2ef, in wall minutes a run from each run's files. Eight runs shared the eight cores, and the sum, 378.9 minutes, matches the CPU total:
 
 | Bench | Runs in CI | Minutes a run | Minutes in all |
 |---|---|---|---|
-| offset (integ1 alone, extracted, 272 cycles) | 20 mismatch samples at tt | 6.3 to 7.2 | 137 |
-| modulator (whole modulator, extracted integ1, 288 cycles, then the model) | 4 corners | 28.6 (ss_hot) to 30.9 (ff_cold), of which the model part 3.6 to 4.4 | 120 |
-| model (block simulations and the model) | 4 corners, and each again at 105 C for the noise row | 4.9 to 5.8 | 42 |
-| comparator_decision | 20 mismatch samples at tt | 1.2 to 2.6 | 35 |
-| modulator_minus | tt | 25.4 | 25 |
-| model under the planted capacitor-unit fault | 4 corners at 105 C | 3.8 to 4.0 | 16 |
-| settle, in each of the two configurations | 4 corners each | 1.1 to 2.0 | 11 |
-| settle under the planted bias fault | 4 corners | 1.2 to 1.5 | 5 |
-| flow (two threads) | once | 5.7 | 6 |
+| offset (integ1 alone, extracted, 272 cycles) | 20 mismatch samples at tt | 7.0 to 7.5 | 146 |
+| modulator (whole modulator, extracted integ1, 288 cycles, then the model) | 4 corners | 25.1 (ss_hot) to 29.2 (ff_cold), of which the model part 4.5 to 6.1 | 109 |
+| model (block simulations and the model) | 4 corners, and each again at 105 C for the noise row | 4.0 to 4.9 | 34 |
+| comparator_decision | 20 mismatch samples at tt | 1.2 to 1.6 | 25 |
+| modulator_minus | tt | 22.3 | 22 |
+| model under the planted capacitor-unit fault | 4 corners at 105 C | 4.1 to 5.2 | 19 |
+| settle, in each of the two configurations | 4 corners each | 1.2 to 1.8 | 11 |
+| settle under the planted bias fault | 4 corners | 1.7 to 2.0 | 8 |
+| flow (two threads) | once | 3.2 | 3 |
 | loops, decimator and its fault, DRC, LVS, extraction, Python tests | | | about 2 |
 
-The offset row is still the largest part: 20 samples of 272 cycles on the extraction. Its runs took 6.3 to 7.2 minutes here against 10.2 to 12.5 in the run of efcee80 on the same netlist and deck, and the cause of that difference was not looked into. Its gear steps at reltol=1e-4 are kept because looser settings moved a mismatch sample by up to 5 uV (`doc/simulation_time.md`). The whole-modulator runs take 25.0 to 26.7 minutes for their transistor part, against aims of 15 at tt and 20 at ss_cold. The model bench runs its block simulations again at 105 C for the noise row at every corner, so ss_hot's run at 105 C is made twice.
+The offset row is the largest part: 20 samples of 272 cycles on the extraction. Its gear steps at reltol=1e-4 are kept because looser settings moved a mismatch sample by up to 5 uV (`doc/simulation_time.md`). The whole-modulator runs take 20.6 to 23.7 minutes for their transistor part, against aims of 15 at tt and 20 at ss_cold. The model bench runs its block simulations again at 105 C for the noise row at every corner, so ss_hot's run at 105 C is made twice, and the modulator bench repeats the model bench's block simulations at its corner for the agreement row.
 
 ## Tree
 
