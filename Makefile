@@ -51,11 +51,11 @@ records: layout
 	for corner in tt ss_hot ff_cold ss_cold; do \
 		folder=build/records/$$corner; \
 		test -f $$folder/spec/model/$$corner/parameters.json \
-			-a -f $$folder/spec/model/$${corner}_temp_105/parameters.json && continue; \
+			-a -f $$folder/spec/model_noise/$${corner}_temp_105/command.log && continue; \
 		rm -f $$folder.status; \
 		echo "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')" > $$folder.commit; \
 		( start=$$(date +%s); \
-		  $(SIGNOFF) sim signoff/gulchop.toml model --corner $$corner -j 1 --out $$folder > $$folder.log 2>&1; \
+		  $(SIGNOFF) sim signoff/gulchop.toml model model_noise --corner $$corner -j 1 --out $$folder > $$folder.log 2>&1; \
 		  status=$$?; echo "exit $$status after $$(( $$(date +%s) - start )) s" > $$folder.status ) & \
 	done; wait
 	$(PYTHON) -m model.records build/records doc

@@ -142,6 +142,8 @@ CWLEFT1P left1p 0 15f
 CWLEFT1N left1n 0 15f
 CWRIGHT1P right1p 0 10f
 CWRIGHT1N right1n 0 10f
+* noise probe: the differential voltage across Cs1, which is the charge that ph2 leaves on it
+ECS1 cs1_across 0 vol='v(right1p)-v(left1p)-v(right1n)+v(left1n)'
 
 * OTA1 holding, in the gap between the phases: Ci1 alone, every sampling switch open. In ph1
 * integ2's Cs2 also loads x1, so the gap is the harder of the two holding states.
@@ -174,6 +176,8 @@ CWDLEFT2P dleft2p 0 10f
 CWDLEFT2N dleft2n 0 10f
 CWRIGHT2P right2p 0 5f
 CWRIGHT2N right2n 0 5f
+* noise probe: the charge across Cs2 and Cd2 in units of Cs2 (Cd2 is half of Cs2)
+ECS2 cs2_across 0 vol='v(right2p)-v(left2p)-v(right2n)+v(left2n)+0.5*(v(right2p)-v(dleft2p)-v(right2n)+v(dleft2n))'
 
 * OTA2 holding, in the gap
 XH2 avdd 0 hsum2p hsum2n hin2p hin2n hx2p hx2n vbp vbpc vbn vbnc vcmo ph1 ph1b ph1 ph1b ref loops_integ2_core
@@ -527,11 +531,14 @@ echo "vcmi_pm_deg = $&vcmi_pm"
 echo "vcmi_ugf_khz = $&vcmi_ugf"
 echo "vcmi_loop_dc_db = $&dccmi"
 
-* noise at OTA1's summing nodes, integrating, for the model's noise estimate
+* ph2 noise across Cs1 and Cs2, switches and OTAs together, for the model's noise estimate
 save all
-noise v(sum1p,sum1n) vinj1p dec 20 1 10G
+noise v(cs1_across) vinj1p dec 20 1 10G
 setplot previous
 wrdata loops_noise.dat onoise_spectrum
+noise v(cs2_across) vinj2p dec 20 1 10G
+setplot previous
+wrdata loops_noise2.dat onoise_spectrum
 .endc
 
 .end

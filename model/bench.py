@@ -13,7 +13,7 @@ from . import blocks, loop, modulator, post, spectrum
 from .measure import MeasureError
 
 SWEEP_DBFS = (-6.0, -5.0, -4.0, -3.0)
-SWEEP_PHASES = (0.0, np.pi / 3)
+SWEEP_PHASES = tuple(2 * np.pi * np.arange(8) / 8)
 SWEEP_SAMPLES = 2 ** 17
 SEED = 1
 
@@ -28,32 +28,46 @@ def _corner_blocks(folder):
 
 
 def _print_parameters(p):
-    for name in ("a1", "a2", "b2", "g", "slew_rate", "tau", "chop_leak", "chop_alternating",
-                 "comparator_offset", "comparator_hysteresis", "ktc_uv", "ota1_uv", "integ2_uv"):
+    for name in ("a1", "a2", "b2", "g", "reference_balance", "slew_rate", "tau", "chop_leak", "chop_alternating",
+                 "comparator_offset", "comparator_hysteresis"):
         _print(f"model_{name}", getattr(p, name))
 
 
+def _print_noise(p):
+    for name in ("ktc_uv", "ota1_uv", "integ2_uv"):
+        _print(f"model_{name}", getattr(p, name))
+    _print("noise_uvrms", p.noise_rms * 1e6)
+
+
+def noise_bench(folder):
+    """The noise estimate alone, from the capacitors and the ph2 .noise runs."""
+    ktc, ota1, integ2 = modulator.noise_terms(blocks.simulate_noise(Path(folder) / "blocks"))
+    _print_noise(modulator.NoiseTerms(ktc, ota1, integ2))
+    return 0
+
+
 def model_bench(folder):
-    """Peak SNDR near -4 dBFS and the noise estimate at this corner."""
+    """Peak SNDR near -4 dBFS at this corner: at each level the mean over eight phases of the sine."""
     _, p = _corner_blocks(folder)
     modulator.save(p, Path(folder) / "parameters.json")
     _print_parameters(p)
 
-    inputs = [loop.sine(level, samples=SWEEP_SAMPLES, phase=phase) for level in SWEEP_DBFS for phase in SWEEP_PHASES]
-    bits = modulator.run(p, np.array(inputs), seed=SEED)
-    figures = []
-    for row, (level, phase) in zip(bits, [(level, phase) for level in SWEEP_DBFS for phase in SWEEP_PHASES]):
-        figures.append(spectrum.sndr_db(row, loop.SIGNAL_BIN, expected=10 ** (level / 20), phase=phase))
-    by_level = np.array(figures).reshape(len(SWEEP_DBFS), len(SWEEP_PHASES)).mean(axis=1)
-    for level, value in zip(SWEEP_DBFS, by_level):
-        _print(f"sndr_{-level:g}dbfs_db", value)
-    _print("sndr_peak_db", by_level.max())
+    # one run holds the sweep and, for information, the shorted input
+    cases = [(level, phase) for level in SWEEP_DBFS for phase in SWEEP_PHASES]
+    inputs = [loop.sine(level, samples=SWEEP_SAMPLES, phase=phase) for level, phase in cases]
+    bits = modulator.run(p, np.array(inputs + [np.zeros(SWEEP_SAMPLES)]), seed=SEED)
+    figures = np.array([spectrum.sndr_db(row, loop.SIGNAL_BIN, expected=10 ** (level / 20), phase=phase)
+                        for row, (level, phase) in zip(bits, cases)]).reshape(len(SWEEP_DBFS), len(SWEEP_PHASES))
+    for level, row in zip(SWEEP_DBFS, figures):
+        _, mean, scatter = spectrum.peak_of_means(row[np.newaxis])
+        _print(f"sndr_{-level:g}dbfs_db", mean)
+        _print(f"sndr_{-level:g}dbfs_scatter_db", scatter)
+    _, peak, scatter = spectrum.peak_of_means(figures)
+    _print("sndr_peak_db", peak)
+    _print("sndr_peak_scatter_db", scatter)
 
-    _print("noise_uvrms", p.noise_rms * 1e6)
-
-    # for information: the bitstream's in-band noise with shorted inputs, dither included
-    shorted = modulator.run(p, np.zeros((1, SWEEP_SAMPLES)), seed=SEED)[0]
-    _print("bitstream_noise_uvrms", spectrum.inband_noise_rms(shorted) * modulator.REFERENCE * 1e6)
+    _print_noise(p)
+    _print("bitstream_noise_uvrms", spectrum.inband_noise_rms(bits[-1]) * modulator.REFERENCE * 1e6)
     return 0
 
 
@@ -102,13 +116,15 @@ def modulator_bench(folder, u):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.bench")
-    parser.add_argument("bench", choices=["model", "modulator"])
+    parser.add_argument("bench", choices=["model", "model_noise", "modulator"])
     parser.add_argument("--input", type=float, default=0.5)
     args = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         if args.bench == "model":
             return model_bench(folder)
+        if args.bench == "model_noise":
+            return noise_bench(folder)
         return modulator_bench(folder, args.input)
     except blocks.BlockError as failure:
         print(f"block simulation failed: {failure}", file=sys.stderr)

@@ -95,6 +95,7 @@ class Blocks:
 
     temperature: float
     cs1: float
+    cd1: float
     ci1: float
     cg: float
     cs2: float
@@ -104,15 +105,15 @@ class Blocks:
     ota2_gain_curve: np.ndarray
     ota1_ugf: float
     ota2_ugf: float
-    ota2_gm: float
-    summing_noise: np.ndarray
-    slew_rate: float
-    settle_tau: float
-    settle_error_uv: float
-    chop_leak: float
-    chop_alternating: float
-    comparator_offset: float
-    comparator_hysteresis: float
+    cs1_noise: np.ndarray
+    cs2_noise: np.ndarray
+    slew_rate: float = float("nan")
+    settle_tau: float = float("nan")
+    settle_error_uv: float = float("nan")
+    chop_leak: float = float("nan")
+    chop_alternating: float = float("nan")
+    comparator_offset: float = float("nan")
+    comparator_hysteresis: float = float("nan")
 
 
 def _capacitors(folder, header, netlist):
@@ -158,16 +159,28 @@ def _settling(path):
     return float(slope.max()), float(40e-9 / np.log(early / late))
 
 
-def simulate(folder, header=None, netlist=None, temperature=None):
-    """Every block simulation at the corner of $SIGNOFF_HEADER, in subfolders of folder."""
+def _environment(header, netlist, temperature):
     header = header or os.environ["SIGNOFF_HEADER"]
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
     temperature = float(temperature if temperature is not None else os.environ["SIGNOFF_TEMP"])
+    return header, netlist, temperature
+
+
+def _check(name, figures, keys):
+    if missing := [key for key in keys if key not in figures]:
+        raise BlockError(f"{name} printed no {', '.join(missing)}")
+
+
+def simulate_noise(folder, header=None, netlist=None, temperature=None):
+    """The block simulations that the noise estimate needs: capacitors, and loops for the ph2
+    noise across Cs1 and Cs2, the loops' crossovers and the DC gain curves."""
+    header, netlist, temperature = _environment(header, netlist, temperature)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
     capacitors = _capacitors(folder, header, netlist)
     cs1 = _units("integ1", r"(?im)^XCS1P\d+\s") * capacitors["unit1"]
+    cd1 = _units("integ1", r"(?im)^XCD1P\d+\s") * capacitors["unit1"]
     ci1 = _units("integ1", r"(?im)^XCI1P\d+\s") * capacitors["unit1"]
     ci2 = _units("integ2", r"(?im)^XCI2P\d+\s") * capacitors["unit2"]
     cs2 = _units("integ2", r"(?im)^XCS2P\d*\s") * capacitors["unit2"]
@@ -175,33 +188,39 @@ def simulate(folder, header=None, netlist=None, temperature=None):
         raise BlockError("no capacitor units counted in spice/integ1.spice or spice/integ2.spice")
 
     loops, loops_folder = run_deck(BENCHES / "loops.sp", folder, "loops", header, netlist)
+    _check("loops", loops, ("ota1_ugf_mhz", "ota2_ugf_mhz"))
+    gains = _table(loops_folder / "loops_dcgain.dat")
+    return Blocks(
+        temperature=temperature,
+        cs1=cs1, cd1=cd1, ci1=ci1, cg=capacitors["cg"], cs2=cs2, cd2=capacitors["cd2"], ci2=ci2,
+        ota1_gain_curve=gains[:, [1, 2]], ota2_gain_curve=gains[:, [3, 4]],
+        ota1_ugf=loops["ota1_ugf_mhz"] * 1e6, ota2_ugf=loops["ota2_ugf_mhz"] * 1e6,
+        cs1_noise=_table(loops_folder / "loops_noise.dat")[:, :2],
+        cs2_noise=_table(loops_folder / "loops_noise2.dat")[:, :2],
+    )
+
+
+def simulate(folder, header=None, netlist=None, temperature=None):
+    """Every block simulation at the corner of $SIGNOFF_HEADER, in subfolders of folder."""
+    header, netlist, temperature = _environment(header, netlist, temperature)
+    folder = Path(folder)
+    found = simulate_noise(folder, header, netlist, temperature)
 
     # the step's x1 from ph2 rising to the hold read, and the chopper error
     step = ".control\nrun\nlet x1 = v(X1P)-v(X1N)\nlinearize x1\nset wr_singlescale\n" \
            "wrdata settle_step.dat x1\n.endc"
     settle, settle_folder = run_deck(BENCHES / "settle.sp", folder, "settle", header, netlist, step)
+    _check("settle", settle, ("error_uv", "chop_leak", "chop_alternating"))
     step_data = _table(settle_folder / "settle_step.dat")
     start = 1.5e-6 + 16 * 195.3125e-9 + 195.3125e-9 / 2 + 1.5e-9
     window = (step_data[:, 0] >= start) & (step_data[:, 0] <= start + 480e-9)
     np.savetxt(settle_folder / "step_window.dat", step_data[window], header="time x1")
-    slew_rate, tau = _settling(settle_folder / "step_window.dat")
+    found.slew_rate, found.settle_tau = _settling(settle_folder / "step_window.dat")
+    found.settle_error_uv = settle["error_uv"]
+    found.chop_leak, found.chop_alternating = settle["chop_leak"], settle["chop_alternating"]
 
     comparator, _ = run_deck(BENCHES / "comparator_decision.sp", folder, "comparator", header, netlist)
-
-    for name, figures, keys in (("loops", loops, ("ota1_ugf_mhz", "ota2_ugf_mhz", "ota2_gm_ms")),
-                                ("settle", settle, ("error_uv", "chop_leak", "chop_alternating")),
-                                ("comparator_decision", comparator, ("offset_mv", "hysteresis_mv"))):
-        if missing := [key for key in keys if key not in figures]:
-            raise BlockError(f"{name} printed no {', '.join(missing)}")
-
-    gains = _table(loops_folder / "loops_dcgain.dat")
-    return Blocks(
-        temperature=temperature,
-        cs1=cs1, ci1=ci1, cg=capacitors["cg"], cs2=cs2, cd2=capacitors["cd2"], ci2=ci2,
-        ota1_gain_curve=gains[:, [1, 2]], ota2_gain_curve=gains[:, [3, 4]],
-        ota1_ugf=loops["ota1_ugf_mhz"] * 1e6, ota2_ugf=loops["ota2_ugf_mhz"] * 1e6, ota2_gm=loops["ota2_gm_ms"] * 1e-3,
-        summing_noise=_table(loops_folder / "loops_noise.dat")[:, :2],
-        slew_rate=slew_rate, settle_tau=tau, settle_error_uv=settle["error_uv"],
-        chop_leak=settle["chop_leak"], chop_alternating=settle["chop_alternating"],
-        comparator_offset=comparator["offset_mv"] * 1e-3, comparator_hysteresis=comparator["hysteresis_mv"] * 1e-3,
-    )
+    _check("comparator_decision", comparator, ("offset_mv", "hysteresis_mv"))
+    found.comparator_offset = comparator["offset_mv"] * 1e-3
+    found.comparator_hysteresis = comparator["hysteresis_mv"] * 1e-3
+    return found

@@ -32,6 +32,31 @@ REFERENCE_DECOUPLING = 100e-9
 
 
 @dataclass
+class NoiseTerms:
+    """The three terms of the noise estimate (V rms, in band, input-referred)."""
+
+    ktc: float
+    ota1: float
+    integ2: float
+
+    @property
+    def ktc_uv(self):
+        return self.ktc * 1e6
+
+    @property
+    def ota1_uv(self):
+        return self.ota1 * 1e6
+
+    @property
+    def integ2_uv(self):
+        return self.integ2 * 1e6
+
+    @property
+    def noise_rms(self):
+        return float(np.sqrt(self.ktc ** 2 + self.ota1 ** 2 + self.integ2 ** 2))
+
+
+@dataclass
 class Parameters:
     a1: float
     a2: float
@@ -42,6 +67,7 @@ class Parameters:
     beta1: float
     beta2: float
     cs1: float
+    reference_balance: float
     slew_rate: float
     tau: float
     settle_time: float
@@ -61,30 +87,34 @@ def _gain_table(curve):
     return curve[order, 0], 10 ** (curve[order, 1] / 20)
 
 
-def noise_terms(blocks):
-    """Input-referred in-band noise (V rms): kT/C, OTA1 folded by the chopper, and integ2's share.
+def sampled_variance(spectrum, chopped):
+    """Variance that a phase's end freezes on a capacitor, from the .noise density across it.
 
-    kT/C of Cs1 is 4kT/(Cs1 OSR): two sides and two phases. OTA1's noise is the .noise spectrum
-    at the summing nodes in the ph2 configuration. Chopping moves its 1/f part to fs/2, so below
-    fs/2 the spectrum is taken at its fs/2 value, and the part up to the loop's noise bandwidth
-    (pi/2 times its crossover) is sampled at the end of ph2 and spread over fs/2, of which 1/OSR
-    lies in band. Above that bandwidth the spectrum belongs to the small wiring capacitors, whose
-    charge is negligible against Cs1's. integ2's kT/C and OTA2's noise reach the input through the
-    first integrator, so they are shaped by (1 - z^-1) and divided by a1.
+    The spectrum runs to 10 GHz, where it has fallen by more than five decades, so it is
+    integrated whole. With the chopper the 1/f part lands at fs/2, so below fs/2 the density is
+    taken at its fs/2 value.
     """
-    temperature = blocks.temperature + 273.15
-    ktc = np.sqrt(4 * K_BOLTZMANN * temperature / (blocks.cs1 * OSR))
+    frequency, density = spectrum[:, 0], spectrum[:, 1] ** 2
+    if not chopped:
+        return np.trapezoid(density, frequency)
+    above = frequency > FS / 2
+    return np.interp(FS / 2, frequency, density) * FS / 2 + np.trapezoid(density[above], frequency[above])
 
-    frequency, density = blocks.summing_noise[:, 0], blocks.summing_noise[:, 1] ** 2
-    limit = np.pi / 2 * blocks.ota1_ugf
-    floor = np.interp(FS / 2, frequency, density)
-    above = (frequency > FS / 2) & (frequency < limit)
-    sampled = floor * FS / 2 + np.trapezoid(density[above], frequency[above])
-    ota1 = np.sqrt(sampled / OSR)
 
-    # OTA2 white noise, 16kT/(3 gm) differential, in its own loop's noise bandwidth
-    ota2_sampled = 16 * K_BOLTZMANN * temperature / (3 * blocks.ota2_gm) * np.pi / 2 * blocks.ota2_ugf
-    integ2_sampled = 4 * K_BOLTZMANN * temperature / blocks.cs2 + ota2_sampled
+def noise_terms(blocks):
+    """Input-referred in-band noise (V rms): ph1 kT/C of Cs1, the ph2 noise across Cs1, and integ2's share.
+
+    In ph1 each side of Cs1 samples kT/Cs1. In ph2 the switches and OTA1 put their noise across
+    Cs1, and the .noise of the differential voltage across it holds both, so the ph2 switches are
+    counted there alone. Each sample's variance spreads over fs/2, of which 1/OSR lies in band.
+    integ2's kT/C and ph2 noise reach the input through the first integrator, so they are shaped
+    by (1 - z^-1) and divided by a1.
+    """
+    kt = K_BOLTZMANN * (blocks.temperature + 273.15)
+    ktc = np.sqrt(2 * kt / blocks.cs1 / OSR)
+    ota1 = np.sqrt(sampled_variance(blocks.cs1_noise, chopped=True) / OSR)
+
+    integ2_sampled = 2 * kt * (blocks.cs2 + blocks.cd2) / blocks.cs2 ** 2 + sampled_variance(blocks.cs2_noise, chopped=False)
     shaping = (2 * np.pi * BAND / FS) / np.sqrt(3)
     a1 = blocks.cs1 / blocks.ci1
     integ2 = np.sqrt(integ2_sampled / OSR) * shaping / a1
@@ -104,6 +134,7 @@ def parameters(blocks):
         beta1=blocks.ci1 / (blocks.ci1 + blocks.cs1 + blocks.cg),
         beta2=blocks.ci2 / (blocks.ci2 + blocks.cs2 + blocks.cd2),
         cs1=blocks.cs1,
+        reference_balance=blocks.cd1 / blocks.cs1,
         slew_rate=blocks.slew_rate,
         tau=blocks.settle_tau,
         settle_time=PH2_SETTLE_TIME,
@@ -163,9 +194,10 @@ def run(p, u, seed=1, noise=True, first=None, reference_resistance=REFERENCE_RES
         bits[:, n] = y
         previous = y
 
-        # reference after the charge of this cycle: each pin gives Cs1 (1 - u y) / 2 of the reference
+        # reference after the charge of this cycle: each pin gives Cs1 (1 - u y) / 2 of the reference,
+        # and the dummy pair, which samples the crossed input, Cd1 (1 + u y) / 2
         reference = REFERENCE - 2 * droop
-        charge = p.cs1 * REFERENCE * (1 - u[:, n] * y) / 2
+        charge = p.cs1 * REFERENCE * ((1 - u[:, n] * y) + p.reference_balance * (1 + u[:, n] * y)) / 2
         droop = droop * (1 - recharge) + charge / REFERENCE_DECOUPLING
 
         gain1 = np.interp(x1, *p.gain1)

@@ -24,9 +24,10 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "gulchop.limits.toml"
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold")
 NOISE_RUN = "temp_105"
+NOISE_FIGURES = ("model_ktc_uv", "model_ota1_uv", "model_integ2_uv", "noise_uvrms")
 WORKERS = 4
 SEED = bench.SEED
-PHASES = bench.SWEEP_PHASES
+PHASES = (0.0, np.pi / 3)
 
 # SNDR against level
 LEVELS_DBFS = tuple(range(-100, -10, 5)) + tuple(range(-10, -3)) + tuple(np.arange(-3, 0.1, 0.5))
@@ -69,7 +70,6 @@ class Corner:
     name: str
     parameters: modulator.Parameters
     temperature: float
-    noise_parameters: modulator.Parameters
     noise_temperature: float
     bench_figures: dict = field(default_factory=dict)
     noise_bench_figures: dict = field(default_factory=dict)
@@ -116,8 +116,13 @@ def _run_folder(build, name, folder):
 def load_corner(build, name):
     model = Path(build) / name / "spec" / "model"
     parameters, temperature, figures = _run_folder(build, name, model / name)
-    noise_parameters, noise_temperature, noise_figures = _run_folder(build, name, model / f"{name}_{NOISE_RUN}")
-    return Corner(name, parameters, temperature, noise_parameters, noise_temperature, figures, noise_figures,
+    noise_folder = Path(build) / name / "spec" / "model_noise" / f"{name}_{NOISE_RUN}"
+    noise_figures = _bench_figures(noise_folder)
+    missing = [key for key in NOISE_FIGURES if key not in noise_figures]
+    if missing:
+        raise RecordError(f"{noise_folder}/command.log gives no {', '.join(missing)}: the model_noise bench at {name} "
+                          f"did not run or failed (see {Path(build) / name}.log)")
+    return Corner(name, parameters, temperature, _temperature(noise_folder), figures, noise_figures,
                   _stamp(Path(build) / f"{name}.commit"), _stamp(Path(build) / f"{name}.status"),
                   Path(build) / f"{name}.log")
 
@@ -366,8 +371,8 @@ def write_corners(doc, corners, load_errors):
             "Each corner's parameters come from the model bench (`python3 -m model.bench model`), run by `signoff sim` "
             "into build/records/CORNER. The bench simulates the blocks at the corner and saves the parameters that "
             "the sweeps below load. The SNDR and DC records use the run at the corner's own temperature. The "
-            "specification takes the noise row at 105 C, so the noise terms come from the rerun at 105 C that "
-            "`signoff sim` makes for that row. The last two columns are the bench's own figures from those runs.", "",
+            "specification takes the noise row at 105 C, so the noise terms come from the model_noise bench, which "
+            "`signoff sim` runs at 105 C in the same call. The last two columns are the benches' own figures.", "",
             "| Corner | Temperature | Noise run | Parameters made at | signoff sim | Bench peak SNDR | Bench noise |",
             "|---|---|---|---|---|---|---|")
     for name in CORNERS:
@@ -404,8 +409,8 @@ def write_sndr(doc, results, peaks, curves, sndr_limit):
             f"below the peak, or which cannot be measured.", "",
             f"The SNDR of one row moves with its noise draw, and the draw changes with the number of rows in a "
             f"call, so the bench's levels ({first:g} to {last:g} dBFS) are run once more at {PEAK_PHASES} starting "
-            f"phases. Their mean gives the peak near -4 dBFS with a small error, and their spread gives the "
-            f"scatter of a two-phase mean such as the bench's.", "")
+            f"phases, as the model bench does. Their mean gives the peak near -4 dBFS with a small error, and their "
+            f"spread gives the scatter of a two-phase mean such as those of the sweep.", "")
 
     summaries = {}
     for name in CORNERS:
@@ -611,41 +616,45 @@ def write_reference(doc, result, worst):
 
 def write_noise(doc, corners, noise_limit, curves):
     doc.add("## Noise estimate", "",
-            "The input-referred noise from 10 Hz to 20 kHz is the root sum square of three terms that the model bench "
-            "computes from the block simulations: kT/C of Cs1, OTA1's .noise folded by the chopper, and integ2's share "
-            f"through the first integrator. The specification's limit of {noise_limit:g} uVrms holds at 105 C. The "
-            "rows at a corner's own temperature are given for information.", "",
-            "| Corner | Temperature | kT/C (uV) | OTA1 (uV) | integ2 (uV) | Total (uVrms) | Margin (uV) |",
+            "The input-referred noise from 10 Hz to 20 kHz is the root sum square of three terms that the model_noise "
+            "bench computes from the block simulations (doc/noise_estimate.md): ph1 kT/C of Cs1, the ph2 .noise across "
+            "Cs1 of OTA1 and the switches with the chopper's 1/f part moved to fs/2, and integ2's share through the "
+            f"first integrator. The specification's limit of {noise_limit:g} uVrms holds at 105 C. The rows at a "
+            "corner's own temperature come from the model bench and are given for information.", "",
+            "| Corner | Temperature | kT/C (uV) | OTA1 and ph2 switches (uV) | integ2 (uV) | Total (uVrms) | Margin (uV) |",
             "|---|---|---|---|---|---|---|")
     rows = {}
     for name in CORNERS:
         corner = corners.get(name)
         if corner is None:
             continue
-        runs = [(corner.noise_parameters, corner.noise_temperature, True)]
+        figures = corner.noise_bench_figures
+        runs = [((figures["model_ktc_uv"], figures["model_ota1_uv"], figures["model_integ2_uv"]),
+                 corner.noise_temperature, True)]
         if corner.temperature != corner.noise_temperature:
-            runs.append((corner.parameters, corner.temperature, False))
-        for p, temperature, counted in runs:
-            total = math.sqrt(p.ktc_uv ** 2 + p.ota1_uv ** 2 + p.integ2_uv ** 2)
+            p = corner.parameters
+            runs.append(((p.ktc_uv, p.ota1_uv, p.integ2_uv), corner.temperature, False))
+        for (ktc, ota1, integ2), temperature, counted in runs:
+            total = math.sqrt(ktc ** 2 + ota1 ** 2 + integ2 ** 2)
             margin = f"{noise_limit - total:.2f}" if counted else ""
             if counted:
-                rows[name] = (p.ktc_uv, p.ota1_uv, p.integ2_uv, total)
-            doc.add(f"| {name} | {temperature:g} C | {p.ktc_uv:.2f} | {p.ota1_uv:.2f} | {p.integ2_uv:.2f} "
+                rows[name] = (ktc, ota1, integ2, total)
+            doc.add(f"| {name} | {temperature:g} C | {ktc:.2f} | {ota1:.2f} | {integ2:.2f} "
                     f"| {total:.2f} | {margin} |")
     doc.add("")
     if not rows:
         return
     worst = max(rows, key=lambda name: rows[name][3])
     doc.add(f"The highest total at 105 C is {rows[worst][3]:.2f} uVrms at {worst}.", "")
-    doc.source("the noise estimate of the model bench from each corner's block simulations (extracted integ1)")
+    doc.source("the noise estimate of the model_noise bench from each corner's block simulations (extracted integ1)")
     doc.plot("noise.png", "Noise terms at 105 C", curves.noise_terms, rows, noise_limit)
 
 
 def write_cost(doc, costs, corners):
     doc.add("## Run time", "",
             f"The records ran in at most {WORKERS} worker processes at once, one thread each, and each of their rows "
-            "gives the CPU time of its worker. The model bench at a corner is two runs of `signoff sim` with one "
-            "thread (own temperature and 105 C). Its row gives the wall time of the `make records` that made its "
+            "gives the CPU time of its worker. The model benches at a corner are one call of `signoff sim` with one "
+            "thread (model at the corner's own temperature, model_noise at 105 C). Its row gives the wall time of the `make records` that made its "
             "parameters, which is close to its CPU time on an idle machine, and is missing where the parameters "
             "were made some other way.", "",
             "| Record | Minutes |", "|---|---|")

@@ -229,3 +229,18 @@ def coherent_sine(amplitude, length, signal_bin, phase=0.0):
         raise BandError(f"signal bin {signal_bin} shares the factor {math.gcd(int(signal_bin), length)} with the length {length}")
     n = np.arange(length)
     return amplitude * np.sin(2 * np.pi * signal_bin * n / length + phase)
+
+
+def peak_of_means(figures):
+    """Index, mean and scatter of the best row of figures (one row a level, one column a phase).
+
+    The scatter is the standard error of that row's mean.
+    """
+    figures = np.asarray(figures, dtype=float)
+    if figures.ndim != 2 or figures.shape[1] < 2 or not np.all(np.isfinite(figures)):
+        raise ValueError("figures must be finite, one row a level with at least two phases each")
+    means = figures.mean(axis=1)
+    scatters = figures.std(axis=1, ddof=1) / np.sqrt(figures.shape[1])
+    best = int(np.argmax(means))
+    return best, float(means[best]), float(scatters[best])
+
