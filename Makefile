@@ -21,9 +21,17 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, and each log is printed whole
+# when all are done. A configuration that fails fails the target.
 signoff:
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	mkdir -p build
+	@status=0; pids=; for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config > build/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # every bench at every corner of the configuration, outside CI
 corners: layout

@@ -180,7 +180,7 @@ def simulate_noise(folder, header=None, netlist=None, temperature=None):
 
     capacitors = _capacitors(folder, header, netlist)
     cs1 = _units("integ1", r"(?im)^XCS1P\d+\s") * capacitors["unit1"]
-    cd1 = _units("integ1", r"(?im)^XCD1P\d+\s") * capacitors["unit1"]
+    cd1 = _units("integ1", r"(?im)^XCDP\d+\s") * capacitors["unit1"]
     ci1 = _units("integ1", r"(?im)^XCI1P\d+\s") * capacitors["unit1"]
     ci2 = _units("integ2", r"(?im)^XCI2P\d+\s") * capacitors["unit2"]
     cs2 = _units("integ2", r"(?im)^XCS2P\d*\s") * capacitors["unit2"]
