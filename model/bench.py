@@ -13,7 +13,7 @@ from . import blocks, loop, modulator, post, spectrum
 from .measure import MeasureError
 
 SWEEP_DBFS = (-6.0, -5.0, -4.0, -3.0)
-SWEEP_PHASES = tuple(2 * np.pi * np.arange(8) / 8)
+SWEEP_PHASES = tuple(2 * np.pi * np.arange(16) / 16)
 SWEEP_SAMPLES = 2 ** 17
 SEED = 1
 
@@ -47,7 +47,7 @@ def noise_bench(folder):
 
 
 def model_bench(folder):
-    """Peak SNDR near -4 dBFS at this corner: at each level the mean over eight phases of the sine."""
+    """Peak SNDR near -4 dBFS at this corner: at each level the mean over sixteen phases of the sine."""
     _, p = _corner_blocks(folder)
     modulator.save(p, Path(folder) / "parameters.json")
     _print_parameters(p)
