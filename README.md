@@ -60,8 +60,8 @@ make test     # the Python tests, then signoff run on every configuration in sig
 
 | Port | Direction | Domain | Description |
 |---|---|---|---|
-| VINP, VINN | in | AVDD | Differential input, +/-1 V full scale around 1.65 V |
-| REFP, REFN | in | AVDD | Reference, 2.15 V and 1.15 V (1.0 V differential). The source must be at most 10 ohm a pin with at least 100 nF of decoupling, because each pin carries a signal-dependent current of Cs1 fs (1 - u y) / 2 |
+| VINP, VINN | in | AVDD | Differential input, +/-1 V full scale around 1.65 V. Each pin draws 2 Cs1 (VIN - Vcm) a cycle, a differential input resistance of about 98 kohm, so a source of R a pin gives a gain error of about -2R/98 kohm (-0.2 % at 100 ohm) |
+| REFP, REFN | in | AVDD | Reference, 2.15 V and 1.15 V (1.0 V differential). The source must be at most 10 ohm a pin with at least 100 nF of decoupling. Cs1 and its dummy pair Cd draw 2 Cs1 (VREF - Vcm) a cycle from each pin, about 10 uA, which depends neither on the input nor on the bit |
 | IBIAS | in | AVDD | 10 uA sunk into the pin |
 | CLK | in | AVDD | 5.12 MHz, AVDD CMOS levels, 50 % duty |
 | BIT | out | DVDD | Bitstream, 1 for a positive decision, valid at the rising edge of DCLK |
@@ -106,9 +106,9 @@ signoff/gulchop_integ1.toml judges the drawn block alone: DRC on the kit's KLayo
 
 ## Model
 
-`model/modulator.py` is the loop as built, sample by sample, in units of the 1.0 V reference. Its parameters come from block simulations that the `model` bench runs at the same corner through the sign-off netlists (`model/blocks.py`): the capacitor ratios a1, a2, b2 and g from AC runs of the kit's cap_cmim sizes, each OTA's DC gain against its output from loops, and OTA1's .noise at the summing nodes in the ph2 configuration, the slew rate, time constant and both parts of the chopper reversal error from settle on the extracted integ1, and the comparator's offset and hysteresis from comparator_decision. With them the model carries each integrator's finite-gain leak and gain error, the slewing and exponential tail of integ1's step at the end of ph2, the chopper error, kT/C of Cs1 at the corner's temperature, OTA1's noise folded by the chopper, integ2's share, and the reference pins' 10 ohm and 100 nF with the charge Cs1 (1 - u y) / 2 that each pin gives a cycle. The noise is seeded.
+`model/modulator.py` is the loop as built, sample by sample, in units of the 1.0 V reference. Its parameters come from block simulations that the `model` bench runs at the same corner through the sign-off netlists (`model/blocks.py`): the capacitor ratios a1, a2, b2 and g from AC runs of the kit's cap_cmim sizes, each OTA's DC gain against its output from loops, and the ph2 .noise across Cs1 and across Cs2 with Cd2, the slew rate, time constant and both parts of the chopper reversal error from settle on the extracted integ1, and the comparator's offset and hysteresis from comparator_decision. With them the model carries each integrator's finite-gain leak and gain error, the slewing and exponential tail of integ1's step at the end of ph2, the chopper error, the noise estimate below as seeded input noise, and the reference pins' 10 ohm and 100 nF with the charge that each pin gives a cycle, Cs1 (1 - u y) / 2 from Cs1 and Cd (1 + u y) / 2 from the dummy pair, which together no longer depend on the signal.
 
-The noise row is the estimate 4kT/(Cs1 OSR) for kT/C plus OTA1's spectrum, taken at its fs/2 value below fs/2 (where the chopper moves the 1/f part) and integrated up to pi/2 times the loop's crossover, over OSR, plus integ2's term through the first integrator. The bitstream's in-band noise with shorted inputs also holds dithered quantization noise, so the bench prints it for information only. The modulator bench runs the model after its own transistor run, from the same start and input, for the agreement row, and its transistor figures come out before the model part starts.
+The noise row reads the model_noise bench, which runs only the capacitors and loops at the corner and 105 C. Its estimate is the root sum square of three terms: ph1 kT/C of Cs1, 2kT/(Cs1 OSR); the ph2 .noise of the differential voltage across Cs1, which holds OTA1 and the ph2 switches once, taken at its fs/2 value below fs/2 (where the chopper moves the 1/f part) and integrated whole to 10 GHz, over OSR; and integ2's kT/C and ph2 noise through the first integrator (`doc/noise_estimate.md` has the terms against the earlier estimate). The model bench computes the same terms at its own corner. Its SNDR figure is the peak over -6 to -3 dBFS of the mean over sixteen starting phases of the sine at each level, with that mean's standard error beside it (sndr_peak_scatter_db), at a fixed seed. The bitstream's in-band noise with shorted inputs also holds dithered quantization noise, so the bench prints it for information only. The modulator bench runs the model after its own transistor run, from the same start and input, for the agreement row, and its transistor figures come out before the model part starts.
 
 `model/spectrum.py` reads SNDR, in-band noise and density from a bitstream with numpy and scipy, and checks the fundamental against the known input in sign and amplitude. `tests/test_spectrum.py` holds it to a clean sine of known SNDR, a flipped sign, a halved reference, and truncated and garbled streams (`tests/cases/`). `make records` runs the longer records at every corner: SNDR against level, the DC transfer with and without the resonator (gain error -479 to -513 ppm and INL 119 to 126 uV over +/-0.8 V with g, finding 9 of the design review), a 2^19-sample spectrum and the cost of the reference source at the worst corner (`doc/records.md`).
 
@@ -126,10 +126,11 @@ The noise row is the estimate 4kT/(Cs1 OSR) for kT/C plus OTA1's spectrum, taken
 | offset | integ1 alone, inputs shorted, REFP = REFN, drift over 256 cycles referred to the input | offset_uv |
 | loops | AC loop gains of both OTAs with integ1's and integ2's own switches and real loads, in ph2 and between the phases (Middlebrook injection) | ota1_pm_deg, ota1_cm_pm_deg, ota2_pm_deg, ota2_cm_pm_deg, each the worse of the two states |
 | comparator_decision | Trip point after either decision by bisection, then the delay for 1 mV either side of it | offset_mv, hysteresis_mv, decision_max_ns |
-| model | Block simulations at the corner (capacitors, loops, settle on the extracted integ1, comparator_decision), then the model: SNDR at -6 to -3 dBFS at two phases of a 2^17-sample sine, and the noise estimate | sndr_peak_db, noise_uvrms; bitstream_noise_uvrms and the model's parameters for information |
+| model | Block simulations at the corner (capacitors, loops, settle on the extracted integ1, comparator_decision), then the model: SNDR at -6 to -3 dBFS at sixteen phases of a 2^17-sample sine | sndr_peak_db and sndr_peak_scatter_db; the noise terms, bitstream_noise_uvrms and the model's parameters for information |
+| model_noise | Capacitors and loops at the corner, then the noise estimate | noise_uvrms, with its three terms |
 | decimator | The cocotb bench and the reset test in Icarus | failures, unknown_outputs |
 | flow | sinc3 through the OpenROAD flow, then static timing at the slow and fast libraries with a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns |
-| offset_frozen, paths, bias_op, clkgen_phases, levelshift_delay | Block benches, run by hand | Drift with the chopper held, path weights, bias levels, phase and chopper timing with the divider's floating node, level-shifter delay |
+| offset_frozen, paths, bias_op, clkgen_phases, levelshift_delay, ota1_noise, reference_charge | Block benches, run by hand | Drift with the chopper held, path weights, bias levels, phase and chopper timing with the divider's floating node, level-shifter delay, each device group's share of OTA1's noise (`doc/ota1_noise.md`), the charge that integ1 draws from each reference pin in one cycle for three input and bit cases |
 
 The modulator benches drive the inputs through 100 ohm and 1 nF, the reference through 10 ohm and 100 nF, AVDD through 0.5 ohm with 100 nF, IBIAS as 10 uA with 10 Mohm and 1 pF across it, and CLK through 100 ohm with 1 ns edges. The bitstream is read at the DVDD outputs, loaded by standard cells of the decimator's kind. They run trapezoidal steps at reltol=3e-4 with KLU, and bench-only sources put time-step breakpoints just after every clock edge. Without them a long step across a clock-generator edge could make the PSP model return NaN, and ngspice would stop with "timestep too small" (`doc/simulation_time.md`). settle, offset and offset_frozen take their phases from one generated deck (`benches/phases.py`) with clkgen's timing at tt, and ramp their supplies from zero so that every node starts defined. `model/post.py` computes the figures of the modulator benches from the deck's waveforms, and `tests/test_measure.py` and `tests/test_loop.py` check the measurement code on inputs with known answers.
 
