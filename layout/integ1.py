@@ -396,23 +396,30 @@ SWITCHES_P = (tgates("p", 18, 0.45, 2, complement(PLATE)) + tgates("p", 1.2, 0.4
               + tgates("p", 1.5, 0.45, 1, complement(CHOPIN)) + tgates("p", 24, 0.45, 4, complement(CHOPOUT)))
 
 # input pair as ABBA ABBA in four parts a side, between shorted dummies
-PAIR_A = mos("p", 40, 0.5, 4, "TAIL", "OTAINP", "FOLDN")
-PAIR_B = mos("p", 40, 0.5, 4, "TAIL", "OTAINN", "FOLDP")
-DUMMY = mos("p", 10, 0.5, 1, "TAIL", "TAIL", "TAIL")
+PAIR_A = mos("p", 40, 0.5, 2, "TAIL", "OTAINP", "FOLDN")
+PAIR_B = mos("p", 40, 0.5, 2, "TAIL", "OTAINN", "FOLDP")
+DUMMY = mos("p", 20, 0.5, 1, "TAIL", "TAIL", "TAIL")
 PAIR = [DUMMY] + [PAIR_A, PAIR_B, PAIR_B, PAIR_A] * 2 + [DUMMY]
 
-# OTA1's folded cascode, mirrored about the tail and the middle sinks, beside its CMFB switches
+# OTA1's folded cascode, mirrored about the tail and the middle sinks, beside its CMFB switches.
+# The degeneration resistors stand in the nMOS row, on the substrate that the schematic gives them.
 LEAD_P = ("rppd", dict(w="1u", l="7.5u"), ("LEADP", "VSS"))
 LEAD_N = ("rppd", dict(w="1u", l="7.5u"), ("LEADN", "VSS"))
 TRIM = ("rppd", dict(w="1u", l="1u"), ("CMSENSE", "CMC"))
+SINK_DEGENERATION_P = ("rppd", dict(w="2u", l="16u"), ("DEGP", "VSS"))
+SINK_DEGENERATION_N = ("rppd", dict(w="2u", l="16u"), ("DEGN", "VSS"))
+SOURCE_DEGENERATION_P = ("rppd", dict(w="1u", l="14.2u"), ("AVDD", "SRCDEGP"))
+SOURCE_DEGENERATION_N = ("rppd", dict(w="1u", l="14.2u"), ("AVDD", "SRCDEGN"))
+TAIL_DEGENERATION = ("rppd", dict(w="2u", l="14.2u"), ("AVDD", "DEGTAIL"))
 OTA_P = tgates("p", 2, 0.45, 1, REFRESH_P) + [
-    mos("p", 40, 0.5, 4, "UPP", "VBPC", "OTAOUTP"), mos("p", 40, 1, 4, "AVDD", "VBP", "UPP"),
-    mos("p", 80, 1, 8, "AVDD", "VBP", "TAIL"),
-    mos("p", 40, 1, 4, "AVDD", "VBP", "UPN"), mos("p", 40, 0.5, 4, "UPN", "VBPC", "OTAOUTN")]
+    mos("p", 40, 0.5, 2, "UPP", "VBPC", "OTAOUTP"), mos("p", 40, 1, 2, "SRCDEGP", "VBP", "UPP"),
+    mos("p", 80, 1, 4, "DEGTAIL", "VBP", "TAIL"),
+    mos("p", 40, 1, 2, "SRCDEGN", "VBP", "UPN"), mos("p", 40, 0.5, 2, "UPN", "VBPC", "OTAOUTN")]
 OTA_N = tgates("n", 1, 0.45, 1, REFRESH_N) + [
-    LEAD_P, mos("n", 20, 1, 2, "FOLDP", "VBNC", "OTAOUTP"), mos("n", 32, 2, 4, "VSS", "CMC", "FOLDP"),
-    mos("n", 32, 2, 4, "VSS", "VBN", "FOLDP"), mos("n", 32, 2, 4, "VSS", "VBN", "FOLDN"),
-    mos("n", 32, 2, 4, "VSS", "CMC", "FOLDN"), mos("n", 20, 1, 2, "FOLDN", "VBNC", "OTAOUTN"), LEAD_N, TRIM]
+    LEAD_P, SOURCE_DEGENERATION_P, SINK_DEGENERATION_P, mos("n", 40, 1, 2, "FOLDP", "VBNC", "OTAOUTP"),
+    mos("n", 32, 2, 2, "DEGP", "CMC", "FOLDP"), mos("n", 32, 2, 2, "DEGP", "VBN", "FOLDP"), TAIL_DEGENERATION,
+    mos("n", 32, 2, 2, "DEGN", "VBN", "FOLDN"), mos("n", 32, 2, 2, "DEGN", "CMC", "FOLDN"),
+    mos("n", 40, 1, 2, "FOLDN", "VBNC", "OTAOUTN"), SINK_DEGENERATION_N, SOURCE_DEGENERATION_N, LEAD_N, TRIM]
 
 
 def build(path):

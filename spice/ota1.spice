@@ -2,30 +2,37 @@
 
 .subckt ota1 AVDD VSS INP INN OUTP OUTN VBP VBPC VBN VBNC VCMO PH1 PH1B PH2 PH2B
 
-* tail, 16 times the 10 uA bias diode
-XMTAIL TAIL VBP AVDD AVDD sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+* tail, 16 times the 10 uA bias diode, with its degeneration
+XMTAIL TAIL VBP DEGTAIL AVDD sg13_hv_pmos w=80u l=1u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u
+XRDEGTAIL AVDD DEGTAIL VSS rppd w=2u l=14.2u
 
 * input pair, wide and short for gm/Id near 12 at 80 uA
-XMINP FOLDN INP TAIL TAIL sg13_hv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-XMINN FOLDP INN TAIL TAIL sg13_hv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+XMINP FOLDN INP TAIL TAIL sg13_hv_pmos w=160u l=0.5u ng=8 as=36.4p ad=30.4p ps=203.64u pd=163.04u
+XMINN FOLDP INN TAIL TAIL sg13_hv_pmos w=160u l=0.5u ng=8 as=36.4p ad=30.4p ps=203.64u pd=163.04u
 
-* folding sinks, 160 uA a side, half fixed and half steered by the CMFB
-XMSINKP FOLDP VBN VSS VSS sg13_hv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-XMSINKN FOLDN VBN VSS VSS sg13_hv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-XMTRIMP FOLDP CMC VSS VSS sg13_hv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-XMTRIMN FOLDN CMC VSS VSS sg13_hv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+* Folding sinks, 160 uA a side, half fixed and half steered by the CMFB, over a shared
+* 2.1 kohm a side. The 0.33 V across it cuts their noise current to about 0.4 of the plain
+* devices', and the VBN diode carries sixteen times the resistance.
+XMSINKP FOLDP VBN DEGP VSS sg13_hv_nmos w=32u l=2u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
+XMSINKN FOLDN VBN DEGN VSS sg13_hv_nmos w=32u l=2u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
+XMTRIMP FOLDP CMC DEGP VSS sg13_hv_nmos w=32u l=2u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
+XMTRIMN FOLDN CMC DEGN VSS sg13_hv_nmos w=32u l=2u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
+XRDEGP DEGP VSS VSS rppd w=2u l=16u
+XRDEGN DEGN VSS VSS rppd w=2u l=16u
 
-* nMOS cascodes, 1 um for intrinsic gain
-XMCASNP OUTP VBNC FOLDP VSS sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMCASNN OUTN VBNC FOLDN VSS sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* nMOS cascodes, 1 um for intrinsic gain, wide for swing above the raised folding nodes
+XMCASNP OUTP VBNC FOLDP VSS sg13_hv_nmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+XMCASNN OUTN VBNC FOLDN VSS sg13_hv_nmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 
 * pMOS cascodes
-XMCASPP OUTP VBPC UPP AVDD sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMCASPN OUTN VBPC UPN AVDD sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMCASPP OUTP VBPC UPP AVDD sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+XMCASPN OUTN VBPC UPN AVDD sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 
-* pMOS sources, 80 uA, same density as the tail
-XMSRCP UPP VBP AVDD AVDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMSRCN UPN VBP AVDD AVDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* pMOS sources, 80 uA, same density as the tail, over 3.8 kohm for the same reason
+XMSRCP UPP VBP SRCDEGP AVDD sg13_hv_pmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+XMSRCN UPN VBP SRCDEGN AVDD sg13_hv_pmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+XRSRCDEGP AVDD SRCDEGP VSS rppd w=1u l=14.2u
+XRSRCDEGN AVDD SRCDEGN VSS rppd w=1u l=14.2u
 
 * CMFB sensing capacitors, twice the refresh capacitors
 XCSENSEP OUTP CMSENSE cap_cmim w=11.5u l=11.5u

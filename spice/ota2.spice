@@ -2,30 +2,36 @@
 
 .subckt ota2 AVDD VSS INP INN OUTP OUTN VBP VBPC VBN VBNC VCMO PH1 PH1B PH2 PH2B
 
-* tail, 5 times the 10 uA bias diode
-XMTAIL TAIL VBP AVDD AVDD sg13_hv_pmos w=25u l=1u ng=3 as=6p ad=6p ps=34.77u pd=34.77u
+* tail, 5 times the 10 uA bias diode, degenerated as every device on VBP
+XMTAIL TAIL VBP DEGTAIL AVDD sg13_hv_pmos w=25u l=1u ng=3 as=6p ad=6p ps=34.77u pd=34.77u
+XRDEGTAIL AVDD DEGTAIL VSS rppd w=1u l=22.8u
 
 * input pair, same density as OTA1's
 XMINP FOLDN INP TAIL TAIL sg13_hv_pmos w=50u l=0.5u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
 XMINN FOLDP INN TAIL TAIL sg13_hv_pmos w=50u l=0.5u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
 
-* folding sinks, 50 uA a side, half fixed and half steered by the CMFB
-XMSINKP FOLDP VBN VSS VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMSINKN FOLDN VBN VSS VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMTRIMP FOLDP CMC VSS VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMTRIMN FOLDN CMC VSS VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* folding sinks, 50 uA a side, half fixed and half steered by the CMFB, degenerated as in OTA1
+XMSINKP FOLDP VBN DEGP VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMSINKN FOLDN VBN DEGN VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMTRIMP FOLDP CMC DEGP VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMTRIMN FOLDN CMC DEGN VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* degeneration at five times the VBN diode's current
+XRDEGP DEGP VSS VSS rppd w=2u l=51.2u
+XRDEGN DEGN VSS VSS rppd w=2u l=51.2u
 
-* nMOS cascodes, 1 um for intrinsic gain
-XMCASNP OUTP VBNC FOLDP VSS sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMCASNN OUTN VBNC FOLDN VSS sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* nMOS cascodes, 1 um for intrinsic gain, at OTA1's density
+XMCASNP OUTP VBNC FOLDP VSS sg13_hv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMCASNN OUTN VBNC FOLDN VSS sg13_hv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
 * pMOS cascodes
 XMCASPP OUTP VBPC UPP AVDD sg13_hv_pmos w=12.5u l=0.5u ng=2 as=4.25p ad=2.375p ps=26.36u pd=13.26u
 XMCASPN OUTN VBPC UPN AVDD sg13_hv_pmos w=12.5u l=0.5u ng=2 as=4.25p ad=2.375p ps=26.36u pd=13.26u
 
 * pMOS sources, 25 uA, same density as the tail
-XMSRCP UPP VBP AVDD AVDD sg13_hv_pmos w=12.5u l=1u ng=2 as=4.25p ad=2.375p ps=26.36u pd=13.26u
-XMSRCN UPN VBP AVDD AVDD sg13_hv_pmos w=12.5u l=1u ng=2 as=4.25p ad=2.375p ps=26.36u pd=13.26u
+XMSRCP UPP VBP SRCDEGP AVDD sg13_hv_pmos w=12.5u l=1u ng=2 as=4.25p ad=2.375p ps=26.36u pd=13.26u
+XMSRCN UPN VBP SRCDEGN AVDD sg13_hv_pmos w=12.5u l=1u ng=2 as=4.25p ad=2.375p ps=26.36u pd=13.26u
+XRSRCDEGP AVDD SRCDEGP VSS rppd w=1u l=45.8u
+XRSRCDEGN AVDD SRCDEGN VSS rppd w=1u l=45.8u
 
 * CMFB sensing capacitors, twice the refresh capacitors
 XCSENSEP OUTP CMSENSE cap_cmim w=8.2u l=8.2u

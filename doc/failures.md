@@ -42,6 +42,10 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 
 **loops without an operating point.** The rebuilt bench's DC closure had the wrong sign for integ1's real wiring, and the floating plates had no DC path, so the operating point failed and the run went to its time limit. The signs are corrected and every node has a 1e12 ohm shunt.
 
+**Degenerated current sources out of saturation.** With the sinks and sources of OTA1 degenerated for noise (0.3 V across rppd) and plain VBNC and VBPC diodes, the sinks at ff_cold sat 0.04 V above their saturation voltage and the pMOS sources at ss_cold 0.015 V, while the folding nodes at ss_hot were high enough that the nMOS cascode left saturation before the output reached the bottom of its swing. The spread came from the plain diodes, whose overdrive moves far more over the corners than the sinks' needs do. Both cascode biases now come from shorter diodes over the same degeneration as the mirrors (VBNC 1u/2.3u, VBPC 2u/1.6u), which leaves 0.07 V or more at every corner. The nMOS cascode still reaches its saturation voltage 12 mV above the bottom of the swing at ss_hot (doc/ota1_noise.md).
+
+**VCMI below ground in the loops bench.** With the VCMI pull-up degenerated like the other devices on VBP (15 kohm), the DC sweep of the loops bench at tt started from a state with VCMI at -0.48 V, held there by forward-biased junctions, and its gain figures failed. The pull-up is now undegenerated and long (10u/4.2u, about 20 uA), and the error amplifier's tail likewise (1u/8u, about 1 uA).
+
 ## Integrators
 
 **Dead bias in the first integrator bench.** The bench's IBIAS source was written the wrong way round, so no current reached the bias block and VBP sat at 3.26 V. The source now pushes 10 uA into the pin.

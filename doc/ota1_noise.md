@@ -1,0 +1,48 @@
+# OTA1 noise
+
+OTA1's current sources are degenerated with rppd resistors, so that the noise current they put into the folding nodes is set mostly by the resistor rather than by the transistor's gm. Each side's two folding sinks (fixed and CMFB halves) share 2.1 kohm to VSS, about 0.33 V at 160 uA. The pMOS sources have 3.8 kohm each and the tail 1.9 kohm, about 0.3 V. The sinks were 32u/2u at a gm/Id near 5 and the sources 40u/1u near 4.4; degenerated, their noise current drops to roughly 0.4 of the plain device's. The bias lines follow: the VBN diode carries sixteen times the sink resistance, every device on VBP has 30 kohm times 5u over its width in its source (except the VCMI pull-up and the error amplifier's tail, which are long instead), and OTA2's sinks, sources and tail carry the same scaling, so every mirror keeps its ratio. VBNC and VBPC now come from diodes with the same 0.3 V degeneration, which keeps the folding nodes and the pMOS source nodes clear of saturation at every corner while leaving the output its swing at 3.0 V.
+
+## Measurement
+
+`benches/ota1_noise.sp` is the loops testbench's ph2 configuration of OTA1 in integ1's switches and capacitors, with the same `.noise` at the summing nodes. It runs from 2.56 MHz (fs/2) to 70 MHz (pi/2 times the ph2 crossover at ss_hot) with `set sqrnoise` and one summary point a step, so ngspice keeps each device's spectrum in the noise1 plot. We tried the noise2 plot first, but its per-device totals for the OSDI devices do not add up to the total, so the deck integrates the noise1 spectra itself. Each group is taken as the model takes OTA1's spectrum: the fs/2 density up to fs/2, then the integral up to 70 MHz, divided by the OSR of 128. Both the PSP devices and the rppd resistors (r3_cmc) appear in the plot with their own spectra, and the group sums add up to the total to within rounding.
+
+The deck prints each group in uV^2 (noise_pair_uv2 and so on), OTA1's own sum and the total. It runs with a bench entry such as `name = "ota1_noise"`, `deck = "benches/ota1_noise.sp"` in a configuration that includes signoff/gulchop.toml.
+
+## Results
+
+Schematic of OTA1 in integ1's switch subcircuits (as in loops), ss_hot at 105 C and tt at 27 C. "Before" is the design of commit 39a426b, run with the same deck and grouped by the same device lists from its noise1 plot. Figures are in-band uV^2 at the summing nodes.
+
+| Group | ss_hot before | ss_hot after | tt before | tt after |
+|---|---|---|---|---|
+| Input pair | 15.44 | 15.33 | 11.13 | 11.11 |
+| Sinks, fixed halves | 6.75 | 0.58 | 4.79 | 0.38 |
+| Sinks, CMFB halves | 6.65 | 0.58 | 4.74 | 0.38 |
+| Sink degeneration | | 4.07 | | 2.89 |
+| pMOS sources | 7.09 | 0.72 | 5.07 | 0.49 |
+| Source degeneration | | 2.15 | | 1.52 |
+| nMOS and pMOS cascodes | 0.04 | 0.05 | 0.02 | 0.02 |
+| Tail and its resistor | 0.00 | 0.00 | 0.00 | 0.00 |
+| CMFB switches, capacitors and resistor | 0.10 | 0.12 | 0.03 | 0.03 |
+| Lead network | 0.35 | 0.35 | 0.17 | 0.17 |
+| **OTA1's own devices** | **36.41** | **23.95** | **25.95** | **16.99** |
+| Input chopper gates | 29.03 | 28.93 | 15.84 | 15.83 |
+| Summing-node switches | 2.44 | 2.48 | 1.14 | 1.16 |
+| Plate switches | 1.84 | 1.87 | 0.87 | 0.89 |
+| Output chopper and the rest | 0.39 | 0.40 | 0.13 | 0.13 |
+| **Total at the summing nodes** | **70.11 (8.37 uV)** | **57.62 (7.59 uV)** | **43.92 (6.63 uV)** | **35.00 (5.92 uV)** |
+
+OTA1's own noise power falls by 34 % at ss_hot and by 35 % at tt. The tail's noise is common mode and does not reach the differential output.
+
+The largest single share, before and after, is the input chopper: the two conducting 1.5 um nMOS gates stand in series with OTA1's inputs, and their channel resistance gives 50 % of the total at ss_hot. The total at the summing nodes, which is what the model reads as OTA1's term, therefore falls by only 18 % at ss_hot (8.37 to 7.59 uV). Taken with kT/C of Cs1 (8.61 uV) and integ2's share (1.06 uV), that puts the input-referred noise at about 11.4 uV at 105 C (an estimate that scales the model's OTA1 term of 8.08 uV by this deck's ratio, not a run of the model), not the 10 uV that the peak SNDR needs. The chopper's width is set by the offset and by OTA1's margin between the phases (see the design failure notes), so a further cut needs a wider input chopper with its offset paid for, or more gm in the input pair.
+
+## Headroom
+
+At 3.0 V the outputs must reach VCMO +/- 0.425 V. From the operating points of the deck's circuit (schematic, OTA1's P side), the sinks and the pMOS sources keep these margins above their saturation voltage:
+
+| Corner | Sink VDS - VDSAT | Source VDS - VDSAT | Lowest output with the nMOS cascode saturated | Highest output with the pMOS cascode saturated |
+|---|---|---|---|---|
+| ss_hot (3.0 V, 105 C) | 0.13 V | 0.13 V | 1.06 V | 1.98 V |
+| ss_cold (3.0 V) | 0.07 V | 0.10 V | 0.88 V | 2.14 V |
+| ff_cold (3.6 V) | 0.07 V | 0.12 V | 0.81 V | 2.78 V |
+
+The bottom of the swing at ss_hot, 1.075 V, is the tightest point: the nMOS cascode reaches its saturation voltage 12 mV below it.
