@@ -1,6 +1,6 @@
 # OTA1 noise
 
-OTA1's current sources are degenerated with rppd resistors, so that the noise current they put into the folding nodes is set mostly by the resistor rather than by the transistor's gm. Each side's two folding sinks (fixed and CMFB halves) share 2.1 kohm to VSS, about 0.33 V at 160 uA. The pMOS sources have 3.8 kohm each and the tail 1.9 kohm, about 0.3 V. The sinks were 32u/2u at a gm/Id near 5 and the sources 40u/1u near 4.4; degenerated, their noise current drops to roughly 0.4 of the plain device's. The bias lines follow: the VBN diode carries sixteen times the sink resistance, every device on VBP has 30 kohm times 5u over its width in its source (except the VCMI pull-up and the error amplifier's tail, which are long instead), and OTA2's sinks, sources and tail carry the same scaling, so every mirror keeps its ratio. VBNC and VBPC now come from diodes with the same 0.3 V degeneration, which keeps the folding nodes and the pMOS source nodes clear of saturation at every corner while leaving the output its swing at 3.0 V.
+OTA1's current sources are degenerated with rppd resistors, so that the noise current they put into the folding nodes is set mostly by the resistor rather than by the transistor's gm. Each side's two folding sinks (fixed and CMFB halves) share 2.1 kohm to VSS, about 0.33 V at 160 uA. The pMOS sources have 3.8 kohm each and the tail 1.9 kohm, about 0.3 V. The sinks (32u/2u) ran at a gm/Id near 5 and the sources (40u/1u) near 4.4 at ss_hot. With the resistors their noise current drops to about 0.4 of the plain devices'. The bias lines follow: the VBN diode carries sixteen times the sink resistance, every device on VBP has 30 kohm times 5u over its width in its source (except the VCMI pull-up and the error amplifier's tail, which are long instead), and OTA2's sinks, sources and tail carry the same scaling, so every mirror keeps its ratio. VBNC and VBPC now come from diodes with the same 0.3 V degeneration, which keeps the sinks and sources in saturation at every corner and leaves the output its swing at 3.0 V (see Headroom).
 
 ## Measurement
 
@@ -33,7 +33,7 @@ Schematic of OTA1 in integ1's switch subcircuits (as in loops), ss_hot at 105 C 
 
 OTA1's own noise power falls by 34 % at ss_hot and by 35 % at tt. The tail's noise is common mode and does not reach the differential output.
 
-The largest single share, before and after, is the input chopper: the two conducting 1.5 um nMOS gates stand in series with OTA1's inputs, and their channel resistance gives 50 % of the total at ss_hot. The total at the summing nodes, which is what the model reads as OTA1's term, therefore falls by only 18 % at ss_hot (8.37 to 7.59 uV). Taken with kT/C of Cs1 (8.61 uV) and integ2's share (1.06 uV), that puts the input-referred noise at about 11.4 uV at 105 C (an estimate that scales the model's OTA1 term of 8.08 uV by this deck's ratio, not a run of the model), not the 10 uV that the peak SNDR needs. The chopper's width is set by the offset and by OTA1's margin between the phases (see the design failure notes), so a further cut needs a wider input chopper with its offset paid for, or more gm in the input pair.
+The largest single share, before and after, is the input chopper: the two conducting 1.5 um nMOS gates stand in series with OTA1's inputs, and their channel resistance gives 50 % of the total at ss_hot. The total at the summing nodes, which is what the model reads as OTA1's term, therefore falls by only 18 % at ss_hot (8.37 to 7.59 uV). The model bench at ss_hot (105 C, extracted integ1) reads OTA1's term as 7.32 uV against 8.08 uV before, and the input-referred noise as 11.35 uV against 11.86 uV, not the 10 uV that the peak SNDR needs. The chopper's width is set by the offset and by OTA1's margin between the phases (see the design failure notes), so a further cut needs a wider input chopper with its offset paid for, or more gm in the input pair.
 
 ## Headroom
 
@@ -46,3 +46,22 @@ At 3.0 V the outputs must reach VCMO +/- 0.425 V. From the operating points of t
 | ff_cold (3.6 V) | 0.07 V | 0.12 V | 0.81 V | 2.78 V |
 
 The bottom of the swing at ss_hot, 1.075 V, is the tightest point: the nMOS cascode reaches its saturation voltage 12 mV below it.
+
+## Other figures
+
+Before is commit 39a426b and after is this design, each run locally with `signoff sim` on the same machine. Loops uses OTA1's schematic, and the others use the extracted integ1.
+
+| Figure | Corner | Before | After |
+|---|---|---|---|
+| OTA1 differential margin, worse state | tt / ss_hot / ff_cold / ss_cold | 69.4 / 66.5 / 70.7 / 70.3 deg | 67.4 / 65.1 / 68.0 / 67.9 deg |
+| OTA1 common-mode margin, worse state | tt / ss_hot / ff_cold / ss_cold | 94.7 / 95.2 / 94.1 / 96.6 deg | 92.0 / 92.2 / 92.0 / 92.5 deg |
+| OTA1 common-mode crossover, ph2 | tt / ss_hot | 17.7 / 14.9 MHz | 5.8 / 4.9 MHz |
+| OTA1 lowest DC gain over the output range | tt / ss_hot / ff_cold / ss_cold | 75.7 / 73.5 / 76.5 / 75.3 dB | 78.3 / 73.6 / 79.6 / 77.8 dB |
+| Settle error | tt / ss_hot / ff_cold / ss_cold | 2.03 / 153.8 / 0.23 / 5.31 uV | 1.15 / 163.9 / 3.36 / 6.27 uV |
+| Slew rate and time constant in the model | ss_hot | 956 V/us, 7.17 ns | 946 V/us, 7.20 ns |
+| Peak SNDR (model, two-phase mean) | ss_hot | 85.30 dB | 85.92 dB |
+| Offset, nominal (no mismatch) | tt | +10.3 uV | +3.8 uV |
+| Supply current of bias and OTA1 (operating point) | tt | 395.5 uA | 390.2 uA |
+| MOS devices in the extraction | | 162 | 126 |
+
+The common-mode loop is about three times slower, because the degeneration divides the trim devices' transconductance by about 1 + gm R. Its margin falls by about 3 degrees and stays above 92. The degeneration resistors cost no current, and the sinks, sources and tail keep their currents. OTA1's rows are drawn with fingers of 16 to 20 um (two a device, four for the tail), and the input pair keeps its ABBA ABBA order with two fingers a part.
