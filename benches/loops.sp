@@ -244,13 +244,13 @@ EDCH2P dch2p 0 vol='v(vcmi)+0.5*(v(hx2p)-v(hx2n)-v(target))'
 EDCH2N dch2n 0 vol='v(vcmi)-0.5*(v(hx2p)-v(hx2n)-v(target))'
 LDCH2P dch2p hsum2p 1G
 LDCH2N dch2n hsum2n 1G
-EDCCM1 dccm1 0 vol='v(vbn)+0.5*(v(out1p)+v(out1n))-v(vcmo)'
+EDCCM1 dccm1 0 vol='v(xi1.xota.cmref)+0.5*(v(out1p)+v(out1n))-v(vcmo)'
 LDCCM1 dccm1 xi1.xota.cmsense 1G
-EDCCMH1 dccmh1 0 vol='v(vbn)+0.5*(v(hout1p)+v(hout1n))-v(vcmo)'
+EDCCMH1 dccmh1 0 vol='v(xh1.xota.cmref)+0.5*(v(hout1p)+v(hout1n))-v(vcmo)'
 LDCCMH1 dccmh1 xh1.xota.cmsense 1G
-EDCCM2 dccm2 0 vol='v(vbn)+0.5*(v(x2p)+v(x2n))-v(vcmo)'
+EDCCM2 dccm2 0 vol='v(xi2.xota.cmref)+0.5*(v(x2p)+v(x2n))-v(vcmo)'
 LDCCM2 dccm2 xi2.xota.cmsense 1G
-EDCCMH2 dccmh2 0 vol='v(vbn)+0.5*(v(hx2p)+v(hx2n))-v(vcmo)'
+EDCCMH2 dccmh2 0 vol='v(xh2.xota.cmref)+0.5*(v(hx2p)+v(hx2n))-v(vcmo)'
 LDCCMH2 dccmh2 xh2.xota.cmsense 1G
 .nodeset v(out1p)={vdd/2} v(out1n)={vdd/2} v(hout1p)={vdd/2} v(hout1n)={vdd/2}
 .nodeset v(x2p)={vdd/2} v(x2n)={vdd/2} v(hx2p)={vdd/2} v(hx2n)={vdd/2}

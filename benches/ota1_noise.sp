@@ -128,7 +128,7 @@ EDC1P dc1p 0 vol='v(vcmi)+0.5*(v(x1p)-v(x1n))'
 EDC1N dc1n 0 vol='v(vcmi)-0.5*(v(x1p)-v(x1n))'
 LDC1P dc1p sum1p 1G
 LDC1N dc1n sum1n 1G
-EDCCM1 dccm1 0 vol='v(vbn)+0.5*(v(out1p)+v(out1n))-v(vcmo)'
+EDCCM1 dccm1 0 vol='v(xi1.xota.cmref)+0.5*(v(out1p)+v(out1n))-v(vcmo)'
 LDCCM1 dccm1 xi1.xota.cmsense 1G
 .nodeset v(out1p)={vdd/2} v(out1n)={vdd/2} v(xi1.xota.cmsense)=0.9
 .options rshunt=1e12
@@ -251,6 +251,18 @@ let running = integ(density)
 let cmfbcap_uv2 = (density[0]*2.56e6 + running[length(running)-1])*scale
 let ota1 = ota1 + cmfbcap_uv2
 echo "noise_cmfbcap_uv2 = $&cmfbcap_uv2"
+* cmref
+let density = onoise_n.xi1.xota.xmrefsrc.nsg13_hv_pmos
+let density = density + onoise_n.xi1.xota.xmrefcas.nsg13_hv_pmos
+let density = density + onoise_n.xi1.xota.xmrefdiode.nsg13_hv_nmos
+let density = density + onoise_n.xi1.xota.xrrefdeg1.nr1
+let density = density + onoise_n.xi1.xota.xrrefdeg2.nr1
+let density = density + onoise_n.xi1.xota.xrrefdeg3.nr1
+let density = density + onoise_n.xi1.xota.xrrefdeg4.nr1
+let running = integ(density)
+let cmref_uv2 = (density[0]*2.56e6 + running[length(running)-1])*scale
+let ota1 = ota1 + cmref_uv2
+echo "noise_cmref_uv2 = $&cmref_uv2"
 * lead
 let density = onoise_n.xi1.xota.xrleadp.nr1
 let density = density + onoise_n.xi1.xota.xrleadn.nr1

@@ -379,11 +379,11 @@ def complement(table):
 
 
 # CMFB refresh switches of OTA1: (a, gate, b), nMOS and pMOS
-REFRESH_N = [("VCMO", "PH1", "SHARE2_TOPP"), ("OTAOUTP", "PH2", "SHARE2_TOPP"), ("VBN", "PH1", "SHARE2_BOTP"),
+REFRESH_N = [("VCMO", "PH1", "SHARE2_TOPP"), ("OTAOUTP", "PH2", "SHARE2_TOPP"), ("CMREF", "PH1", "SHARE2_BOTP"),
              ("CMSENSE", "PH2", "SHARE2_BOTP"), ("VCMO", "PH2", "SHARE1_TOPP"), ("OTAOUTP", "PH1", "SHARE1_TOPP"),
-             ("VBN", "PH2", "SHARE1_BOTP"), ("CMSENSE", "PH1", "SHARE1_BOTP"),
-             ("CMSENSE", "PH1", "SHARE1_BOTN"), ("VBN", "PH2", "SHARE1_BOTN"), ("OTAOUTN", "PH1", "SHARE1_TOPN"),
-             ("VCMO", "PH2", "SHARE1_TOPN"), ("CMSENSE", "PH2", "SHARE2_BOTN"), ("VBN", "PH1", "SHARE2_BOTN"),
+             ("CMREF", "PH2", "SHARE1_BOTP"), ("CMSENSE", "PH1", "SHARE1_BOTP"),
+             ("CMSENSE", "PH1", "SHARE1_BOTN"), ("CMREF", "PH2", "SHARE1_BOTN"), ("OTAOUTN", "PH1", "SHARE1_TOPN"),
+             ("VCMO", "PH2", "SHARE1_TOPN"), ("CMSENSE", "PH2", "SHARE2_BOTN"), ("CMREF", "PH1", "SHARE2_BOTN"),
              ("OTAOUTN", "PH2", "SHARE2_TOPN"), ("VCMO", "PH1", "SHARE2_TOPN")]
 REFRESH_P = [(a, COMPLEMENT[gate], b) for a, gate, b in REFRESH_N if "TOP" in b]
 
@@ -406,20 +406,25 @@ PAIR = [DUMMY] + [PAIR_A, PAIR_B, PAIR_B, PAIR_A] * 2 + [DUMMY]
 LEAD_P = ("rppd", dict(w="1u", l="7.5u"), ("LEADP", "VSS"))
 LEAD_N = ("rppd", dict(w="1u", l="7.5u"), ("LEADN", "VSS"))
 TRIM = ("rppd", dict(w="1u", l="1u"), ("CMSENSE", "CMC"))
-SINK_DEGENERATION_P = ("rppd", dict(w="2u", l="16u"), ("DEGP", "VSS"))
-SINK_DEGENERATION_N = ("rppd", dict(w="2u", l="16u"), ("DEGN", "VSS"))
+SINK_DEGENERATION_P = ("rppd", dict(w="1u", l="16u"), ("DEGP", "VSS"))
+SINK_DEGENERATION_N = ("rppd", dict(w="1u", l="16u"), ("DEGN", "VSS"))
+REFERENCE_DEGENERATION = [("rppd", dict(w="1u", l="14.2u"), nets)
+                          for nets in (("AVDD", "REFDEG4"), ("REFDEG4", "REFDEG3"), ("REFDEG3", "REFDEG2"),
+                                       ("REFDEG2", "REFDEG1"))]
 SOURCE_DEGENERATION_P = ("rppd", dict(w="1u", l="14.2u"), ("AVDD", "SRCDEGP"))
 SOURCE_DEGENERATION_N = ("rppd", dict(w="1u", l="14.2u"), ("AVDD", "SRCDEGN"))
 TAIL_DEGENERATION = ("rppd", dict(w="2u", l="14.2u"), ("AVDD", "DEGTAIL"))
 OTA_P = tgates("p", 2, 0.45, 1, REFRESH_P) + [
     mos("p", 40, 0.5, 2, "UPP", "VBPC", "OTAOUTP"), mos("p", 40, 1, 2, "SRCDEGP", "VBP", "UPP"),
     mos("p", 80, 1, 4, "DEGTAIL", "VBP", "TAIL"),
-    mos("p", 40, 1, 2, "SRCDEGN", "VBP", "UPN"), mos("p", 40, 0.5, 2, "UPN", "VBPC", "OTAOUTN")]
+    mos("p", 40, 1, 2, "SRCDEGN", "VBP", "UPN"), mos("p", 40, 0.5, 2, "UPN", "VBPC", "OTAOUTN"),
+    mos("p", 10, 1, 1, "REFDEG1", "VBP", "REFMID"), mos("p", 10, 0.5, 1, "CMREF", "VBPC", "REFMID")]
 OTA_N = tgates("n", 1, 0.45, 1, REFRESH_N) + [
     LEAD_P, SOURCE_DEGENERATION_P, SINK_DEGENERATION_P, mos("n", 40, 1, 2, "FOLDP", "VBNC", "OTAOUTP"),
-    mos("n", 32, 2, 2, "DEGP", "CMC", "FOLDP"), mos("n", 32, 2, 2, "DEGP", "VBN", "FOLDP"), TAIL_DEGENERATION,
-    mos("n", 32, 2, 2, "DEGN", "VBN", "FOLDN"), mos("n", 32, 2, 2, "DEGN", "CMC", "FOLDN"),
-    mos("n", 40, 1, 2, "FOLDN", "VBNC", "OTAOUTN"), SINK_DEGENERATION_N, SOURCE_DEGENERATION_N, LEAD_N, TRIM]
+    mos("n", 32, 2, 2, "VSS", "CMC", "FOLDP"), mos("n", 32, 2, 2, "DEGP", "VBN", "FOLDP"), TAIL_DEGENERATION,
+    mos("n", 32, 2, 2, "DEGN", "VBN", "FOLDN"), mos("n", 32, 2, 2, "VSS", "CMC", "FOLDN"),
+    mos("n", 40, 1, 2, "FOLDN", "VBNC", "OTAOUTN"), SINK_DEGENERATION_N, SOURCE_DEGENERATION_N, LEAD_N, TRIM,
+    mos("n", 8, 2, 1, "VSS", "CMREF", "CMREF"), *REFERENCE_DEGENERATION]
 
 
 def build(path):

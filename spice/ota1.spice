@@ -10,15 +10,27 @@ XRDEGTAIL AVDD DEGTAIL VSS rppd w=2u l=14.2u
 XMINP FOLDN INP TAIL TAIL sg13_hv_pmos w=160u l=0.5u ng=8 as=36.4p ad=30.4p ps=203.64u pd=163.04u
 XMINN FOLDP INN TAIL TAIL sg13_hv_pmos w=160u l=0.5u ng=8 as=36.4p ad=30.4p ps=203.64u pd=163.04u
 
-* Folding sinks, 160 uA a side, half fixed and half steered by the CMFB, over a shared
-* 2.1 kohm a side. The 0.33 V across it cuts their noise current to about 0.4 of the plain
-* devices', and the VBN diode carries sixteen times the resistance.
+* Folding sinks, 160 uA a side, half fixed and half steered by the CMFB. The fixed halves
+* stand on 4.2 kohm each (0.33 V at 80 uA), which cuts their noise current to about 0.4 of
+* the plain devices', and the VBN diode carries eight times the resistance. The CMFB halves
+* go straight to VSS, because degeneration would divide the common-mode loop gain by 1 + gm R.
 XMSINKP FOLDP VBN DEGP VSS sg13_hv_nmos w=32u l=2u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
 XMSINKN FOLDN VBN DEGN VSS sg13_hv_nmos w=32u l=2u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
-XMTRIMP FOLDP CMC DEGP VSS sg13_hv_nmos w=32u l=2u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
-XMTRIMN FOLDN CMC DEGN VSS sg13_hv_nmos w=32u l=2u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
-XRDEGP DEGP VSS VSS rppd w=2u l=16u
-XRDEGN DEGN VSS VSS rppd w=2u l=16u
+XMTRIMP FOLDP CMC VSS VSS sg13_hv_nmos w=32u l=2u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
+XMTRIMN FOLDN CMC VSS VSS sg13_hv_nmos w=32u l=2u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
+XRDEGP DEGP VSS VSS rppd w=1u l=16u
+XRDEGN DEGN VSS VSS rppd w=1u l=16u
+
+* CMFB reference, 20 uA into a plain diode at the CMFB halves' density. VBN sits 0.33 V
+* above what the undegenerated halves need, so the refresh capacitors charge to CMREF.
+* The source copies a pMOS source's degeneration in four units of 3.8 kohm (15 kohm).
+XMREFSRC REFMID VBP REFDEG1 AVDD sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XRREFDEG1 REFDEG2 REFDEG1 VSS rppd w=1u l=14.2u
+XRREFDEG2 REFDEG3 REFDEG2 VSS rppd w=1u l=14.2u
+XRREFDEG3 REFDEG4 REFDEG3 VSS rppd w=1u l=14.2u
+XRREFDEG4 AVDD REFDEG4 VSS rppd w=1u l=14.2u
+XMREFCAS CMREF VBPC REFMID AVDD sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMREFDIODE CMREF CMREF VSS VSS sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * nMOS cascodes, 1 um for intrinsic gain, wide for swing above the raised folding nodes
 XMCASNP OUTP VBNC FOLDP VSS sg13_hv_nmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
@@ -48,8 +60,8 @@ XMS2TPN1 SHARE2_TOPP PH1 VCMO VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.3
 XMS2TPP1 SHARE2_TOPP PH1B VCMO AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS2TNN1 SHARE2_TOPN PH1 VCMO VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS2TNP1 SHARE2_TOPN PH1B VCMO AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMS2BP1 SHARE2_BOTP PH1 VBN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMS2BN1 SHARE2_BOTN PH1 VBN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS2BP1 SHARE2_BOTP PH1 CMREF VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS2BN1 SHARE2_BOTN PH1 CMREF VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS2TPN2 SHARE2_TOPP PH2 OUTP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS2TPP2 SHARE2_TOPP PH2B OUTP AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS2TNN2 SHARE2_TOPN PH2 OUTN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -64,8 +76,8 @@ XMS1TPN2 SHARE1_TOPP PH2 VCMO VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.3
 XMS1TPP2 SHARE1_TOPP PH2B VCMO AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS1TNN2 SHARE1_TOPN PH2 VCMO VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS1TNP2 SHARE1_TOPN PH2B VCMO AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMS1BP2 SHARE1_BOTP PH2 VBN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMS1BN2 SHARE1_BOTN PH2 VBN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS1BP2 SHARE1_BOTP PH2 CMREF VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS1BN2 SHARE1_BOTN PH2 CMREF VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS1TPN1 SHARE1_TOPP PH1 OUTP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS1TPP1 SHARE1_TOPP PH1B OUTP AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS1TNN1 SHARE1_TOPN PH1 OUTN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -10,14 +10,20 @@ XRDEGTAIL AVDD DEGTAIL VSS rppd w=1u l=22.8u
 XMINP FOLDN INP TAIL TAIL sg13_hv_pmos w=50u l=0.5u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
 XMINN FOLDP INN TAIL TAIL sg13_hv_pmos w=50u l=0.5u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
 
-* folding sinks, 50 uA a side, half fixed and half steered by the CMFB, degenerated as in OTA1
+* folding sinks, 50 uA a side, half fixed and half steered by the CMFB, as in OTA1: the
+* fixed halves over 0.33 V of degeneration, 2.5 times the VBN diode's current
 XMSINKP FOLDP VBN DEGP VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMSINKN FOLDN VBN DEGN VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMTRIMP FOLDP CMC DEGP VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMTRIMN FOLDN CMC DEGN VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* degeneration at five times the VBN diode's current
-XRDEGP DEGP VSS VSS rppd w=2u l=51.2u
-XRDEGN DEGN VSS VSS rppd w=2u l=51.2u
+XMTRIMP FOLDP CMC VSS VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMTRIMN FOLDN CMC VSS VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XRDEGP DEGP VSS VSS rppd w=1u l=51.2u
+XRDEGN DEGN VSS VSS rppd w=1u l=51.2u
+
+* CMFB reference, 10 uA into a plain diode at the CMFB halves' density, as in OTA1
+XMREFSRC REFMID VBP REFDEG AVDD sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XRREFDEG AVDD REFDEG VSS rppd w=1u l=115u
+XMREFCAS CMREF VBPC REFMID AVDD sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMREFDIODE CMREF CMREF VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * nMOS cascodes, 1 um for intrinsic gain, at OTA1's density
 XMCASNP OUTP VBNC FOLDP VSS sg13_hv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
@@ -47,8 +53,8 @@ XMS2TPN1 SHARE2_TOPP PH1 VCMO VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.3
 XMS2TPP1 SHARE2_TOPP PH1B VCMO AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS2TNN1 SHARE2_TOPN PH1 VCMO VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS2TNP1 SHARE2_TOPN PH1B VCMO AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMS2BP1 SHARE2_BOTP PH1 VBN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMS2BN1 SHARE2_BOTN PH1 VBN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS2BP1 SHARE2_BOTP PH1 CMREF VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS2BN1 SHARE2_BOTN PH1 CMREF VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS2TPN2 SHARE2_TOPP PH2 OUTP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS2TPP2 SHARE2_TOPP PH2B OUTP AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS2TNN2 SHARE2_TOPN PH2 OUTN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -63,8 +69,8 @@ XMS1TPN2 SHARE1_TOPP PH2 VCMO VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.3
 XMS1TPP2 SHARE1_TOPP PH2B VCMO AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS1TNN2 SHARE1_TOPN PH2 VCMO VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS1TNP2 SHARE1_TOPN PH2B VCMO AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMS1BP2 SHARE1_BOTP PH2 VBN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMS1BN2 SHARE1_BOTN PH2 VBN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS1BP2 SHARE1_BOTP PH2 CMREF VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS1BN2 SHARE1_BOTN PH2 CMREF VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS1TPN1 SHARE1_TOPP PH1 OUTP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS1TPP1 SHARE1_TOPP PH1B OUTP AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS1TNN1 SHARE1_TOPN PH1 OUTN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

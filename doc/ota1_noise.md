@@ -1,6 +1,8 @@
 # OTA1 noise
 
-OTA1's current sources are degenerated with rppd resistors, so that the noise current they put into the folding nodes is set mostly by the resistor rather than by the transistor's gm. Each side's two folding sinks (fixed and CMFB halves) share 2.1 kohm to VSS, about 0.33 V at 160 uA. The pMOS sources have 3.8 kohm each and the tail 1.9 kohm, about 0.3 V. The sinks (32u/2u) ran at a gm/Id near 5 and the sources (40u/1u) near 4.4 at ss_hot. With the resistors their noise current drops to about 0.4 of the plain devices'. The bias lines follow: the VBN diode carries sixteen times the sink resistance, every device on VBP has 30 kohm times 5u over its width in its source (except the VCMI pull-up and the error amplifier's tail, which are long instead), and OTA2's sinks, sources and tail carry the same scaling, so every mirror keeps its ratio. VBNC and VBPC now come from diodes with the same 0.3 V degeneration, which keeps the sinks and sources in saturation at every corner and leaves the output its swing at 3.0 V (see Headroom).
+OTA1's fixed current sources are degenerated with rppd resistors, so that the noise current they put into the folding nodes is set mostly by the resistor rather than by the transistor's gm. Each side's fixed sink (XMSINKP, XMSINKN, 32u/2u at 80 uA) stands on 4.2 kohm, about 0.33 V. The pMOS sources have 3.8 kohm each and the tail 1.9 kohm, about 0.3 V. The sinks ran at a gm/Id near 5 and the sources (40u/1u) near 4.4 at ss_hot. With the resistors their noise current drops to about 0.4 of the plain devices'. The bias lines follow: the VBN diode carries eight times the fixed sinks' resistance, every device on VBP has 30 kohm times 5u over its width in its source (except the VCMI pull-up and the error amplifier's tail, which are long instead), and OTA2's fixed sinks, sources and tail carry the same scaling, so every mirror keeps its ratio. VBNC and VBPC come from diodes with the same 0.3 V degeneration, which keeps the sinks and sources in saturation at every corner and leaves the output its swing at 3.0 V (see Headroom).
+
+The CMFB halves of the sinks (XMTRIMP, XMTRIMN) go straight to VSS. Degeneration would divide their transconductance, and with it the common-mode loop gain, by about 1 + gm R. A first version with all four sinks over a shared 2.1 kohm a side cut the common-mode crossover at ss_hot from 14.9 to 4.9 MHz, and the output common mode spread far more over mismatch. Because VBN now sits 0.33 V above what a plain sink needs, the CMFB's refresh capacitors no longer charge to VBN but to CMREF, a plain nMOS diode inside each OTA at the CMFB halves' density. In OTA1 it carries 20 uA from a cascoded pMOS source on VBP and VBPC, whose 15 kohm is drawn as four units of the pMOS sources' 3.8 kohm. OTA2 has the same reference at 10 uA.
 
 ## Measurement
 
@@ -10,30 +12,32 @@ The deck prints each group in uV^2 (noise_pair_uv2 and so on), OTA1's own sum an
 
 ## Results
 
-Schematic of OTA1 in integ1's switch subcircuits (as in loops), ss_hot at 105 C and tt at 27 C. "Before" is the design of commit 39a426b, run with the same deck and grouped by the same device lists from its noise1 plot. Figures are in-band uV^2 at the summing nodes.
+Schematic of OTA1 in integ1's switch subcircuits (as in loops), ss_hot at 105 C. "Plain" is the design of commit 39a426b, "shared" is the first degenerated design of commit e71e5ac (all four sinks over 2.1 kohm a side), and "final" is the design described above, each run with the same deck and grouped by the same device lists from its noise1 plot. Figures are in-band uV^2 at the summing nodes.
 
-| Group | ss_hot before | ss_hot after | tt before | tt after |
-|---|---|---|---|---|
-| Input pair | 15.44 | 15.33 | 11.13 | 11.11 |
-| Sinks, fixed halves | 6.75 | 0.58 | 4.79 | 0.38 |
-| Sinks, CMFB halves | 6.65 | 0.58 | 4.74 | 0.38 |
-| Sink degeneration | | 4.07 | | 2.89 |
-| pMOS sources | 7.09 | 0.72 | 5.07 | 0.49 |
-| Source degeneration | | 2.15 | | 1.52 |
-| nMOS and pMOS cascodes | 0.04 | 0.05 | 0.02 | 0.02 |
-| Tail and its resistor | 0.00 | 0.00 | 0.00 | 0.00 |
-| CMFB switches, capacitors and resistor | 0.10 | 0.12 | 0.03 | 0.03 |
-| Lead network | 0.35 | 0.35 | 0.17 | 0.17 |
-| **OTA1's own devices** | **36.41** | **23.95** | **25.95** | **16.99** |
-| Input chopper gates | 29.03 | 28.93 | 15.84 | 15.83 |
-| Summing-node switches | 2.44 | 2.48 | 1.14 | 1.16 |
-| Plate switches | 1.84 | 1.87 | 0.87 | 0.89 |
-| Output chopper and the rest | 0.39 | 0.40 | 0.13 | 0.13 |
-| **Total at the summing nodes** | **70.11 (8.37 uV)** | **57.62 (7.59 uV)** | **43.92 (6.63 uV)** | **35.00 (5.92 uV)** |
+| Group | Plain | Shared | Final |
+|---|---|---|---|
+| Input pair | 15.44 | 15.33 | 15.34 |
+| Sinks, fixed halves | 6.75 | 0.58 | 0.59 |
+| Sinks, CMFB halves | 6.65 | 0.58 | 6.82 |
+| Sink degeneration | | 4.07 | 2.04 |
+| pMOS sources | 7.09 | 0.72 | 0.72 |
+| Source degeneration | | 2.15 | 2.15 |
+| nMOS and pMOS cascodes | 0.04 | 0.05 | 0.04 |
+| Tail and its resistor | 0.00 | 0.00 | 0.00 |
+| CMFB switches, capacitors, resistor and reference | 0.10 | 0.12 | 0.10 |
+| Lead network | 0.35 | 0.35 | 0.35 |
+| **OTA1's own devices** | **36.41** | **23.95** | **28.15** |
+| Input chopper gates | 29.03 | 28.93 | 28.95 |
+| Summing-node switches | 2.44 | 2.48 | 2.48 |
+| Plate switches | 1.84 | 1.87 | 1.87 |
+| Output chopper and the rest | 0.39 | 0.40 | 0.40 |
+| **Total at the summing nodes** | **70.11 (8.37 uV)** | **57.62 (7.59 uV)** | **61.85 (7.86 uV)** |
 
-OTA1's own noise power falls by 34 % at ss_hot and by 35 % at tt. The tail's noise is common mode and does not reach the differential output.
+OTA1's own noise power falls by 23 % against the plain design, where the shared degeneration gave 34 %. The difference is the CMFB halves, which are plain devices again and give about what they gave before. The CMFB reference is common mode and adds nothing measurable, and neither does the tail.
 
-The largest single share, before and after, is the input chopper: the two conducting 1.5 um nMOS gates stand in series with OTA1's inputs, and their channel resistance gives 50 % of the total at ss_hot. The total at the summing nodes, which is what the model reads as OTA1's term, therefore falls by only 18 % at ss_hot (8.37 to 7.59 uV). The model bench at ss_hot (105 C, extracted integ1) reads OTA1's term as 7.32 uV against 8.08 uV before, and the input-referred noise as 11.35 uV against 11.86 uV, not the 10 uV that the peak SNDR needs. The chopper's width is set by the offset and by OTA1's margin between the phases (see the design failure notes), so a further cut needs a wider input chopper with its offset paid for, or more gm in the input pair.
+The largest single share is the input chopper: the two conducting 1.5 um nMOS gates stand in series with OTA1's inputs, and their channel resistance gives 47 % of the total. The total at the summing nodes, which is what the model reads as OTA1's term, therefore falls by only 12 % (8.37 to 7.86 uV). The chopper's width is set by the offset and by OTA1's margin between the phases (see the design failure notes), so a further cut needs a wider input chopper with its offset paid for, or more gm in the input pair.
+
+The tt column of the earlier table was not rerun for the final design, and neither was the model bench.
 
 ## Headroom
 
