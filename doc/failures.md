@@ -46,7 +46,7 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 
 **VCMI below ground in the loops bench.** With the VCMI pull-up degenerated like the other devices on VBP (15 kohm), the DC sweep of the loops bench at tt started from a state with VCMI at -0.48 V, held there by forward-biased junctions, and its gain figures failed. The pull-up is now undegenerated and long (10u/4.2u, about 20 uA), and the error amplifier's tail likewise (1u/8u, about 1 uA).
 
-**Weak common-mode loop after the noise degeneration.** With each side's fixed and CMFB-steered sinks over one shared 2.1 kohm, the CMFB halves' transconductance was divided by about 1 + gm R. OTA1's common-mode crossover at ss_hot fell from 14.9 to 4.9 MHz, and with mismatch the output common mode of x1 spread by several times more across samples in the offset bench. The CMFB halves now go straight to VSS and only the fixed halves keep their degeneration (4.2 kohm each, the same 0.33 V), in OTA1 and OTA2 alike. VBN then sits 0.33 V above what a plain sink needs, so the refresh capacitors charge to a plain diode of their own (CMREF, 20 uA in OTA1 and 10 uA in OTA2) instead of VBN. The crossover is back at 15.6 MHz at ss_hot (doc/ota1_noise.md), at the cost of the CMFB halves' noise, which is plain again.
+**Weak common-mode loop after the noise degeneration.** With each side's fixed and CMFB-steered sinks over one shared 2.1 kohm, the CMFB halves' transconductance was divided by about 1 + gm R. OTA1's common-mode crossover at ss_hot fell from 14.9 to 4.9 MHz, and with mismatch the output common mode of x1 spread by several times more across samples in the offset bench. The CMFB halves now go straight to VSS and only the fixed halves keep their degeneration (4.2 kohm each, the same 0.33 V), in OTA1 and OTA2 alike. VBN then sits 0.33 V above what a plain sink needs, so the refresh capacitors charge to a plain diode of their own (CMREF, 20 uA in OTA1 and 10 uA in OTA2) instead of VBN. The crossover is back at 15.6 MHz at ss_hot (doc/ota1_noise.md), at the cost of the CMFB halves' noise, which is plain again. At the operating point over four mismatch samples at tt (schematic OTA1), the output common mode now sits within 2.7 mV (sigma) of VCMO, against 6.1 mV with the shared resistor. Most of the spread of x1's absolute level (12 to 14 mV sigma) is VCMO itself, which follows the mismatch of the bias block's resistor string.
 
 ## Integrators
 

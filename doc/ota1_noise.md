@@ -64,9 +64,11 @@ Plain is commit 39a426b, shared is commit e71e5ac and final is this design, each
 | Slew rate and time constant in the model | ss_hot | 956 V/us, 7.17 ns | 946 V/us, 7.20 ns | not rerun |
 | Peak SNDR (model, two-phase mean) | ss_hot | 85.30 dB | 85.92 dB | not rerun |
 | Offset, nominal (no mismatch) | tt | +10.3 uV | +3.8 uV | not rerun |
-| Offset and x1's common mode over mismatch | tt | | | see the design failure notes |
+| Offset over mismatch, four samples (seed 1) | tt | | | -8.0 / +11.5 / -3.7 / -1.3 uV, sigma 8.4 uV |
+| x1's level at cycle 16 over the same samples, sigma | tt | | | 15.4 mV (x1p), 14.5 mV (x1n) |
+| OTA1's output common mode less VCMO at the operating point, four samples, sigma | tt | | 6.1 mV | 2.7 mV |
 | Supply current of bias and OTA1 (operating point) | tt | 395.5 uA | 390.2 uA | not rerun (the CMFB reference adds 20 uA) |
 | MOS devices in the extraction | | 162 | 126 | 129 |
 | Area of integ1 | | | 1.843e5 um^2 | 1.957e5 um^2 |
 
-With the CMFB halves undegenerated the common-mode loop is as fast as in the plain design, and a little faster, because the fixed halves no longer share a resistor with them. The margins stay above 91 degrees. The degeneration resistors cost no current, and the sinks, sources and tail keep their currents. OTA1's rows are drawn with fingers of 16 to 20 um (two a device, four for the tail), and the input pair keeps its ABBA ABBA order with two fingers a part. The headroom table above comes from the shared design. The fixed halves keep the same drop and the folding nodes the same level, and the CMFB halves gain 0.33 V of headroom, but it was not rerun.
+With the CMFB halves undegenerated the common-mode loop is as fast as in the plain design, and a little faster, because the fixed halves no longer share a resistor with them. The margins stay above 91 degrees. The degeneration resistors cost no current, and the sinks, sources and tail keep their currents. OTA1's rows are drawn with fingers of 16 to 20 um (two a device, four for the tail), and the input pair keeps its ABBA ABBA order with two fingers a part. Most of the spread of x1's level is VCMO itself (12.3 mV sigma over the same samples), which follows the mismatch of the bias block's resistor string, so the operating-point row gives OTA1's own share. It comes from the loops testbench's DC closure with OTA1's schematic. The headroom table above comes from the shared design. The fixed halves keep the same drop and the folding nodes the same level, and the CMFB halves gain 0.33 V of headroom, but it was not rerun.
