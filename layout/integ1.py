@@ -40,7 +40,7 @@ RIGHT = 2.0 + 9 * COLUMN_PITCH + UNIT
 # far from those that the reversal swaps (OTA1's outputs and their mirrors), since any charge
 # coupled from the one to the other is integrated with a sign that alternates with the chopper
 # state. Other P and N nets join the middle, and the rest go first.
-SIDE = ["LEFTP", "RIGHTP", "SUMP", "OTAINP", "REFP", "VINP", "X2P", "GLEFTP", "X1P", "OTAOUTP", "UPP", "FOLDP", "*P"]
+SIDE = ["CDLEFTP", "LEFTP", "RIGHTP", "SUMP", "OTAINP", "REFP", "VINP", "X2P", "GLEFTP", "X1P", "OTAOUTP", "UPP", "FOLDP", "*P"]
 MIDDLE = ["VSS", "AVDD", "VCMI", "TAIL", "VCMO"]
 SUMMING = {"LEFTN", "RIGHTN", "SUMN", "OTAINN"}
 ORDER = ["*"] + SIDE + MIDDLE + [net[:-1] + "N" for net in reversed(SIDE)]
@@ -243,11 +243,14 @@ def cap_row(y, caps):
 
 # Ci1 stands in columns, each of one side, in an order whose two sides share one centroid and whose
 # end columns, one of each side, meet the dummies alike (with P P N N N N P P the summing nodes
-# differed by 7.7 fF to VSS). Cs1 is one row above it, next to its switches.
+# differed by 7.7 fF to VSS). Cs1 is one row above it, next to its switches. Cd stands one row above
+# Cs1 in the same column order, so that the two differ only by one row pitch, and its own channel
+# keeps its left plates off the tracks of the summing side.
 CI1 = "P N N P N P P N"
 CS1 = "a b b a b a a b"
+CD = "c d d c d c c d"
 PLATES = {"P": ("SUMP", "X1P"), "N": ("SUMN", "X1N"), "a": ("RIGHTP", "LEFTP"), "b": ("RIGHTN", "LEFTN"),
-          "-": ("VSS", "VSS")}
+          "c": ("VSS", "CDLEFTP"), "d": ("VSS", "CDLEFTN"), "-": ("VSS", "VSS")}
 ROWS = 4
 
 
@@ -287,6 +290,7 @@ def columns(y):
 def array(y):
     y = columns(y)
     y = cap_row(y, [(UNIT, 2.0 + c * COLUMN_PITCH, *PLATES[key]) for c, key in enumerate(["-", *CS1.split(), "-"])])
+    y = cap_row(y, [(UNIT, 2.0 + c * COLUMN_PITCH, *PLATES[key]) for c, key in enumerate(["-", *CD.split(), "-"])])
     return cap_row(y, [(UNIT, 2.0 + c * COLUMN_PITCH, "VSS", "VSS") for c in range(10)])
 
 
@@ -365,7 +369,10 @@ def tgates(kind, w, l, ng, table):
     return [mos(kind, w, l, ng, *nets) for nets in table]
 
 
-PLATE = [("VINP", "PH1", "LEFTP"), ("REFP", "DACP", "LEFTP"), ("REFN", "DACN", "LEFTP"),
+# Cd's plate switches first, outside Cs1's
+PLATE = [("VINN", "PH1", "CDLEFTP"), ("REFP", "DACP", "CDLEFTP"), ("REFN", "DACN", "CDLEFTP"),
+         ("REFP", "DACN", "CDLEFTN"), ("REFN", "DACP", "CDLEFTN"), ("VINP", "PH1", "CDLEFTN"),
+         ("VINP", "PH1", "LEFTP"), ("REFP", "DACP", "LEFTP"), ("REFN", "DACN", "LEFTP"),
          ("REFP", "DACN", "LEFTN"), ("REFN", "DACP", "LEFTN"), ("VINN", "PH1", "LEFTN")]
 CHOPIN = [("OTAINN", "CA", "SUMP"), ("OTAINP", "CB", "SUMP"), ("OTAINN", "CB", "SUMN"), ("OTAINP", "CA", "SUMN")]
 CHOPOUT = [("X1P", "CAO", "OTAOUTP"), ("X1N", "CBO", "OTAOUTP"), ("X1P", "CBO", "OTAOUTN"), ("X1N", "CAO", "OTAOUTN")]

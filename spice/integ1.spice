@@ -56,6 +56,27 @@ XCS1N2 RIGHTN LEFTN integ1_unit
 XCS1N3 RIGHTN LEFTN integ1_unit
 XCS1N4 RIGHTN LEFTN integ1_unit
 
+* Cd left plates: crossed input in ph1, reference in ph2 as Cs1's
+* With Cs1 each reference pin then gives 2 Cs1 (VREF - Vcm) a cycle whatever u and y are, where Cs1
+* alone gives Cs1 (1 - u y) / 2 and the 10 ohm source droops with the signal. The top plates sit on
+* VSS, so Cd moves no charge into the integrator and its kT/C stays out of it.
+XSDINP CDLEFTP VINN PH1 PH1B AVDD VSS integ1_tgate_plate
+XSDINN CDLEFTN VINP PH1 PH1B AVDD VSS integ1_tgate_plate
+XSDDACPP CDLEFTP REFP DACP DACPB AVDD VSS integ1_tgate_plate
+XSDDACPN CDLEFTN REFN DACP DACPB AVDD VSS integ1_tgate_plate
+XSDDACNP CDLEFTP REFN DACN DACNB AVDD VSS integ1_tgate_plate
+XSDDACNN CDLEFTN REFP DACN DACNB AVDD VSS integ1_tgate_plate
+
+* Cd, 4 units a side, bottom plates on the switches as Cs1's
+XCDP1 VSS CDLEFTP integ1_unit
+XCDP2 VSS CDLEFTP integ1_unit
+XCDP3 VSS CDLEFTP integ1_unit
+XCDP4 VSS CDLEFTP integ1_unit
+XCDN1 VSS CDLEFTN integ1_unit
+XCDN2 VSS CDLEFTN integ1_unit
+XCDN3 VSS CDLEFTN integ1_unit
+XCDN4 VSS CDLEFTN integ1_unit
+
 * summing-node switches
 * The ph2e switches open ahead of the DAC switches, so that the DAC injection, which depends
 * on REFP and REFN, stays on the floating right plates and is cleared in ph1. They are 3.6 um
