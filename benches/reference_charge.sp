@@ -7,7 +7,7 @@ reference_charge: charge that integ1 draws from each reference pin in one cycle,
 .param start=1.5u
 .param period=195.3125n
 
-* supply as in the modulator bench, without a source resistance, with which the run stopped
+* supply without a source resistance, as in the modulator bench
 VAVDD avdd 0 PWL(0 0 {ramp} {vdd})
 
 IBIAS avdd ibias PWL(0 0 {ramp} 10u)
