@@ -56,7 +56,7 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 
 **DAC switch injection on the summing node.** With the summing-node switch on PH2, the injection of the DAC switches reached the summing node and x1 drifted by -0.38 mV a cycle with no charge to integrate. The summing-node switch now runs on PH2E, so it opens first and the DAC injection lands on the floating right plate. The drift fell to between -10 and -35 uV a cycle, though other changes went in at the same time.
 
-**Reference charge that follows the signal.** Cs1 takes the input in ph1 and the reference in ph2, so each reference pin gave Cs1 (1 - u y) / 2 a cycle, and the 10 ohm and 100 nF of the port table let the pins droop with the product of input and decision. At ss_hot and -4 dBFS the model's records read 85.10 dB of SNDR and H3 at -89.3 dBc with 10 ohm a pin, against 86.03 dB and -92.2 dBc with a stiff source. integ1 now has a dummy pair Cd, the same four units a side as Cs1, whose top plates sit on VSS. Its left plates sample the crossed input in ph1 (CdP from VINN) and take the reference through the same DAC select as Cs1 in ph2, so each pin gives 2 Cs1 (VREF - Vcm) a cycle whatever u and y are. Cd moves no charge into the integrator, so neither the ones-density nor the noise depends on it. The reference_charge bench reads the charge that integ1 draws from REFP in one cycle at u = +0.5 with y = +1 and -1 and at u = -0.5 with y = +1: 0.287, 1.302 and 1.302 pC before, a spread of 1.015 pC, and 1.823, 1.813 and 1.814 pC after, a spread of 0.0098 pC (schematic, tt). On the extracted integ1 the spread fell from 1.062 to 0.0025 pC (local runs, tt). The drawn left plates of Cd carry 82 and 91 fF of wiring, against 91 and 85 fF on Cs1's. The price is on the input: each input pin now draws 2 Cs1 (VIN - Vcm) a cycle, a differential input resistance of about 98 kohm, where before its charge averaged to zero for a DC input. Through the 100 ohm source this is a gain error of about -0.2 %, linear in the input.
+**Reference charge that follows the signal.** Cs1 takes the input in ph1 and the reference in ph2, so each reference pin gave Cs1 (1 - u y) / 2 a cycle, and the 10 ohm and 100 nF of the port table let the pins droop with the product of input and decision. At ss_hot and -4 dBFS the model's records read 85.10 dB of SNDR and H3 at -89.3 dBc with 10 ohm a pin, against 86.03 dB and -92.2 dBc with a stiff source. integ1 now has a dummy pair Cd, the same four units a side as Cs1, whose top plates sit on VSS. Its left plates sample the crossed input in ph1 (CdP from VINN) and take the reference through the same DAC select as Cs1 in ph2, so each pin gives 2 Cs1 (VREF - Vcm) a cycle whatever u and y are. Cd moves no charge into the integrator, so neither the ones-density nor the noise depends on it. The reference_charge bench reads the charge that integ1 draws from REFP in one cycle at u = +0.5 with y = +1 and -1 and at u = -0.5 with y = +1: 0.287, 1.302 and 1.302 pC before, a spread of 1.015 pC, and 1.823, 1.813 and 1.814 pC after, a spread of 0.0098 pC (schematic, tt). On the extracted integ1 the spread fell from 1.062 to 0.0025 pC (local runs, tt). The drawn left plates of Cd carry 82 and 91 fF of wiring, against 91 and 85 fF on Cs1's. The price is on the input: each input pin now draws 2 Cs1 (VIN - Vcm) a cycle, a differential input resistance of about 98 kohm, where before its charge averaged to zero for a DC input. Through the 100 ohm source this is a gain error of about -0.2 %, linear in the input. Settle on the extraction reads 160.1 uV at ss_hot (153.8 before). The offset bench's nominal run on the extraction moved from +10.3 to -14.9 uV (tt, 256 cycles), and this is not yet understood. Short runs (32 cycles) with every P/N asymmetry of the extracted wiring set back to the old layout's values still read -6.9 uV against +9.6, and without Cd's devices -12.4 uV, so neither Cd's coupling nor the moved wiring alone accounts for it. Three mismatch samples read +12.2, +34.2 and -69.8 uV, against +21.6, -13.6 and +51.1 uV before, though the added instances change the draws, so the samples do not pair up.
 
 ## Layout of the first integrator
 
