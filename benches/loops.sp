@@ -394,19 +394,40 @@ alter vinj1n acmag=0
 alter vinj2p acmag=0
 alter vinj2n acmag=0
 
-* DC gain over 0.25 V per side around VCMO
-dc vtarget -0.5 0.5 0.02
+* DC gain over 0.25 V per side around VCMO, swept out from the balanced point in two halves.
+* A sweep that starts at -0.5 V settled at ss_hot on a second solution of the DC loops for its
+* first five points (OTA1's input 0.25 V off), so each half starts where the loops are balanced.
+dc vtarget 0 0.5 0.02
 let vod1 = v(out1p)-v(out1n)
 let vod2 = v(x2p)-v(x2n)
 let dcgain1_db = db(deriv(vod1)/deriv(v(in1p)-v(in1n)))
 let dcgain2_db = db(deriv(vod2)/deriv(v(in2p)-v(in2n)))
-meas dc mingain1 min dcgain1_db from=-0.5 to=0.5
-meas dc mingain2 min dcgain2_db from=-0.5 to=0.5
-echo "ota1_min_gain_db = $&mingain1"
-echo "ota2_min_gain_db = $&mingain2"
+let upper1 = vecmin(dcgain1_db)
+let upper2 = vecmin(dcgain2_db)
+set upper1 = $&upper1
+set upper2 = $&upper2
 set wr_singlescale
 set wr_vecnames
 wrdata loops_dcgain.dat vod1 dcgain1_db vod2 dcgain2_db
+dc vtarget 0 -0.5 -0.02
+let vod1 = v(out1p)-v(out1n)
+let vod2 = v(x2p)-v(x2n)
+let dcgain1_db = db(deriv(vod1)/deriv(v(in1p)-v(in1n)))
+let dcgain2_db = db(deriv(vod2)/deriv(v(in2p)-v(in2n)))
+let mingain1 = vecmin(dcgain1_db)
+let mingain2 = vecmin(dcgain2_db)
+if $upper1 < mingain1
+  let mingain1 = $upper1
+end
+if $upper2 < mingain2
+  let mingain2 = $upper2
+end
+echo "ota1_min_gain_db = $&mingain1"
+echo "ota2_min_gain_db = $&mingain2"
+unset wr_vecnames
+set appendwrite
+wrdata loops_dcgain.dat vod1 dcgain1_db vod2 dcgain2_db
+unset appendwrite
 
 * VCMI shift for 15 uA sunk
 dc iloadcmi 0 15u 1u

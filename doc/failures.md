@@ -113,3 +113,5 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 **Shorted chopper in the offset bench.** The offset bench built its chopper phases from two PULSE sources whose widths did not match, so at every B to A reversal CA rose 3 ns before CB fell, while PH1E was still high. For those 3 ns both choppers conducted, which joined X1P to X1N through the output gates and took part of x1 away every second cycle. The drift, and so the offset, read far too small (-3.6 to +4.1 uV at 3 sigma). The phases now come from one generated deck shared with settle. The first two mismatch samples read 3.3 and -1.6 uV with the old bench and 10.5 and 20.8 uV with the new one (schematic, tt, local runs of 2026-12-22).
 
 **Operating point through the transient fallback.** settle and offset started from an operating point that ngspice found only after gmin and source stepping had failed, so nodes without a DC path (the summing nodes, the CMFB sense nodes) started wherever the fallback left them. Both benches, and offset_frozen, now ramp their supplies, inputs and phases from zero over 1 us and start the clock at 1.5 us, and the operating point at zero converges at once.
+
+**DC gain sweep on a second solution.** With the noise probes added to loops, the DC gain sweep at ss_hot started at -0.5 V on a second solution of the bench's DC loops, with OTA1's input 0.25 V off for the first five points, and the gain read there divided by zero. The sweep now runs out from the balanced point in two halves, so each half starts where the loops hold, and the minimum gain is taken over both.
