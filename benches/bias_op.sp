@@ -25,6 +25,8 @@ XBIAS avdd_bias 0 ibias vbp vbpc vbn vbnc vcmi vcmo bias
 * both OTAs in unity differential feedback with their inputs at VCMI
 XOTA1 avdd_ota1 0 in1p in1n out1p out1n vbp vbpc vbn vbnc vcmo ph1 ph1b ph2 ph2b ota1
 XOTA2 avdd_ota2 0 in2p in2n out2p out2n vbp vbpc vbn vbnc vcmo ph1 ph1b ph2 ph2b ota2
+* OTA1 is drawn inside integ1, so the netlist does not give it alone
+.include ../spice/ota1.spice
 EIN1P in1p 0 vol='v(vcmi)-0.5*(v(out1p)-v(out1n))'
 EIN1N in1n 0 vol='v(vcmi)+0.5*(v(out1p)-v(out1n))'
 EIN2P in2p 0 vol='v(vcmi)-0.5*(v(out2p)-v(out2n))'
