@@ -72,14 +72,14 @@ make test     # the Python tests, then signoff run on every configuration in sig
 
 ## Design
 
-The loop is x1 <- x1 + a1 (u - y) - g x2 and x2 <- x2 + a2 x1 - b2 y, with a1 = a2 = 0.25, b2 = 0.125 and g = 8e-4, in units of the 1.0 V reference. Cs1 (2 pF) takes the input in ph1 and the reference in ph2, so the ones-density does not depend on capacitor matching. The chopper around OTA1 reverses once a period while the summing nodes are isolated, in the gap between the fall of ph1e and the rise of ph2e. The paths bench reads the weights from the charge each path moves: a1 = 0.2494, a2 = 0.2498 and b2 = 0.1247, and g = 8.05e-4 on the schematic and 7.79e-4 on the extracted integ1 (tt; on the extraction a1 = 0.2495, a2 = 0.2498 and b2 = 0.1247, local run of 2026-12-22 on the present layout).
+The loop is x1 <- x1 + a1 (u - y) - g x2 and x2 <- x2 + a2 x1 - b2 y, with a1 = a2 = 0.25, b2 = 0.125 and g = 8e-4, in units of the 1.0 V reference. Cs1 (2 pF) takes the input in ph1 and the reference in ph2, so the ones-density does not depend on capacitor matching. Beside it a dummy pair Cd, the same four units a side with its top plates on VSS, samples the crossed input in ph1 and takes the reference through the same DAC select in ph2. Each reference pin then gives 2 Cs1 (VREF - Vcm) a cycle whatever the input and the bit are, where Cs1 alone gave Cs1 (1 - u y) / 2 and the 10 ohm source drooped with the signal. Cd moves no charge into the integrator, so neither the ones-density nor the noise depends on it. The reference_charge bench reads the charge from REFP in one cycle for three input and bit cases: the spread across them fell from 1.062 to 0.0025 pC on the extracted integ1 (tt). The price is an input load of about 98 kohm differential (Ports). The chopper around OTA1 reverses once a period while the summing nodes are isolated, in the gap between the fall of ph1e and the rise of ph2e. The paths bench reads the weights from the charge each path moves: a1 = 0.2494, a2 = 0.2498 and b2 = 0.1247, and g = 8.05e-4 on the schematic and 7.79e-4 on the extracted integ1 (tt; on the extraction a1 = 0.2495, a2 = 0.2498 and b2 = 0.1247, local run of 2026-12-22 on the layout before Cd). With Cd drawn the extracted integ1 reads a1 = 0.2491 and g = 7.70e-4 (local run at tt, a2 and b2 unchanged). The old layout with a 1 ohm input source also reads 0.2491, so the earlier 0.2495 held the input pins' bit-dependent kick that Cd removes.
 
 | Block | File | Contents |
 |---|---|---|
 | bias | spice/bias.spice | Mirrors from IBIAS, wide-swing cascode biases, VCMO = AVDD/2 from an rhigh string, VCMI (0.3 AVDD, so 0.99 V at 3.3 V) from a pMOS follower trimmed by a slow error amplifier |
-| ota1 | spice/ota1.spice | Folded cascode, pMOS input, 160 uA tail, switched-capacitor CMFB, and a lead network (0.4 pF with 2 kohm) on each output |
-| ota2 | spice/ota2.spice | The same without the lead network, at about a third of the current |
-| integ1 | spice/integ1.spice, layout/integ1.py | Cs1 4 x 0.5 pF, Ci1 16 x 0.5 pF, Cg 6.4 fF a side (cap_cmim), bottom-plate switches, two transmission-gate choppers on their own phases, ota1 |
+| ota1 | spice/ota1.spice | Folded cascode, pMOS input, 160 uA tail, switched-capacitor CMFB with its own diode reference, a lead network (0.4 pF with 2 kohm) on each output, and about 0.3 V of rppd degeneration under the fixed folding sinks, the pMOS sources and the tail, which cuts their noise current to about 0.4 of the plain devices' (`doc/ota1_noise.md`) |
+| ota2 | spice/ota2.spice | The same without the lead network, at about a third of the current, with the same degeneration since it shares the bias lines |
+| integ1 | spice/integ1.spice, layout/integ1.py | Cs1 4 x 0.5 pF, its dummy pair Cd 4 x 0.5 pF, Ci1 16 x 0.5 pF, Cg 6.4 fF a side (cap_cmim), bottom-plate switches, two transmission-gate choppers on their own phases, ota1 |
 | integ2 | spice/integ2.spice | Cs2 0.5 pF, Cd2 0.25 pF, Ci2 2 pF a side, bottom-plate switches, ota2 |
 | comparator | spice/comparator.spice | StrongARM latch strobed with ph1 (32u/1.2u input pair), buffered into a NAND SR latch |
 | clkgen | spice/clkgen.spice | Non-overlapping ph1 and ph2 with early phases, divide-by-two input chopper phases, output chopper phases two stages behind them, DAC select, strobe and DCLK |
