@@ -40,7 +40,10 @@ First review
        6c5d5ef, an estimate from kT/C, the folded OTA1 .noise and the integ2 term, with the
        bitstream's noise printed for information only. The planted capacitor-unit fault moves
        it to 20.2 to 21.6 uVrms in the same run, and ``tests/test_spectrum.py`` holds the
-       bitstream measurements to known inputs
+       bitstream measurements to known inputs. The noise row now reads the model_noise bench,
+       with ph1 kT/C and the ph2 .noise across Cs1 (finding 19): 10.41 to 11.40 uVrms in the
+       local CI run of commit 6efb236, where the fault reads 19.2 to 20.7 uVrms, and
+       ``tests/test_noise.py`` holds the estimate to known spectra
    * - 3
      - The swing of x2 at -0.8 V depended on the first decision after power-up.
      - The first strobe sees x2 = 0. Resolving to 0 takes x2 to 1.12 V against the 1.2 V bound,
@@ -141,7 +144,9 @@ Second review
        eight phases the model reads 86.03 dB with a stiff source, 85.10 dB at 10 ohm and
        80.80 dB at 50 ohm, with H3 at -92.2, -89.3 and -82.0 dBc (``make records``, commit
        c8963ae). 50 ohm costs 5.2 dB against a stiff source, more than the 4 dB worked out
-       here
+       here. Since the dummy pair Cd (finding 18) each pin's charge no longer depends on the
+       signal: 86.27, 86.47 and 86.51 dB with a stiff source, 10 ohm and 50 ohm (``make
+       records``, commit ed1dad0), and 86.70 dB at ss_hot in the local CI run of commit 6efb236
    * - 11
      - Layout parasitics of the chopped integrator never reach the SNDR figure.
      - 10 fF of unbalanced coupling from one OTA1 gate inside the chopper to one integrator
@@ -232,3 +237,98 @@ The figures in the last column come from local runs of 2026-12-22 and say which 
        corners (9.1 mV at ss_hot) and 20.3 mV at the crossing ff_hot_low, against about 1.5 V
        to flip; the chopper phases are made 1.39 ns (input) and 0.81 ns (output) ahead of
        PH2E at ff_cold
+
+Review of the drawn integrator and the model
+--------------------------------------------
+
+The project as it stood after the model, the decimator and the drawn first integrator was read
+again as a design review: the netlists, the benches, the layout script, the model and its records.
+Findings 17 to 24 came from it, and the runs named below are local runs of 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The integrator benches and the model use the typical corner's clock timing at every corner.
+     - benches/phases.py writes clkgen's tt phases, while clkgen's gap is 6.14 ns at ss_bcs_hot
+       and the DAC select follows PH2E by three to four gates, so at ss_hot the charge-transfer
+       window is about 86 ns against 90.65 ns. The model barely moves (85.53 against 85.48 dB at
+       -5 dBFS, 32 draws); the risk lies in the transistor benches' phases.
+     - moderate
+     - Each corner's phases from clkgen at that corner, for settle, offset and the model's ph2
+       window.
+     - not run yet (pending: clock_timing_per_corner)
+   * - 18
+     - The SNDR figure was the largest of four noisy means, with no margin left.
+     - The bench printed the largest of four two-phase means, each scattering 0.26 dB at ss_hot:
+       85.30 dB, where eight phases read 85.54 dB. The reference's signal-dependent charge cost
+       0.6 to 0.9 dB, and 86.5 dB needed a stiff-like reference and about 10 uV of noise.
+     - serious
+     - The figure is the peak over -6 to -3 dBFS of the mean over sixteen phases at each level,
+       with its standard error printed. A dummy pair Cd samples the crossed input and takes the
+       reference with Cs1, so each reference pin gives the same charge whatever the input and the
+       bit. OTA1's fixed sinks, sources and tail are degenerated.
+     - model bench at every corner in the local CI run of commit 6efb236: 86.70 +/- 0.08 dB at
+       ss_hot, 87.06 to 87.16 dB elsewhere; reference_charge bench: the spread of REFP's charge
+       over three input and bit cases from 1.062 to 0.0025 pC (extracted, tt)
+   * - 19
+     - The OTA1 noise term was not the noise sampled on Cs1.
+     - The model integrated the closed-loop .noise at the summing nodes to pi/2 times the
+       crossover, which leaves out the pole of the ph2 switches with Cs1 and counted the switches'
+       ph2 noise again in kT/C.
+     - moderate
+     - .noise of the differential voltage across Cs1 in ph2 with the real switches, integrated
+       to 10 GHz, with ph1 kT/C alone beside it (``doc/noise_estimate.md``).
+     - model_noise at every corner: 10.41 to 11.40 uVrms at 105 C in the CI run of 6efb236; the
+       old and new terms of the same circuit side by side in ``doc/noise_estimate.md``
+   * - 20
+     - The offset row is judged at 3.3 V and 27 C only.
+     - The switches' charge grows with their overdrive. The first eight samples at ff_cold grew
+       by about 1.3 times against tt, which put 3 sigma near 177 uV (before the dummy pair).
+     - serious
+     - The 20 samples at ff_cold and at ff, 3.6 V and 105 C, and a front end whose charge does not
+       follow the supply where they miss.
+     - not run on the present design (pending: offset_worst_supply); at tt the 20 samples read
+       -101.7 to +63.8 uV in the CI run of 6efb236
+   * - 21
+     - Conditions that no corner or crossing runs, among them the bias current's tolerance.
+     - settle at ss_hot with IBIAS at 9 uA read 315.7 uV against 200 uV. No run has AVDD 3.6 V at
+       105 C or AVDD 3.6 V with DVDD 1.08 V, and the output chopper's own non-overlap is not
+       measured.
+     - serious
+     - The crossings, an IBIAS tolerance held by settle and the model, and the output chopper's
+       non-overlap in clkgen_phases.
+     - not run yet (pending: bias_tolerance); settle reads 177.0 uV at ss_hot at 10 uA in the CI
+       run of 6efb236
+   * - 22
+     - The noise row and its fault reran the whole model bench.
+     - The model bench ran eight times a CI and the noise fault four times more, about 40 CPU
+       minutes for the noise row, which needs only the capacitors and loops.
+     - moderate
+     - The noise row reads model_noise, which runs only the capacitors and loops.
+     - model_noise takes 0.4 minutes a corner in the CI run of 6efb236, and the planted
+       capacitor-unit fault reruns only that bench (19.2 to 20.7 uVrms, caught)
+   * - 23
+     - CI's time depends on the machine, and on a slower one it stood 12 minutes from its limit.
+     - A clean-clone run of 39a426b took 108.0 minutes and 688.6 CPU minutes on an 8-core AMD EPYC
+       at 2.0 GHz, 1.8 times the project's record.
+     - serious (landing)
+     - Rows longest bench first, the noise row's own bench, both configurations side by side.
+     - CI record in the README: 49.1 minutes and 364.5 CPU minutes on the 8-core AMD EPYC at
+       2.45 GHz for commit 6efb236, about 88 minutes at 2.0 GHz, still over the 75-minute aim
+       (pending: simulation_time)
+   * - 24
+     - The comparator kicks the second integrator's common mode by most of a volt.
+     - x2's common mode jumps by +0.7 V at tt and +0.9 V at ff_cold at each ph2 start and dips by
+       0.4 V at each ph1 start; nothing clips at the four corners.
+     - moderate
+     - OTA2's output headroom against the kick at the worst corner and crossing, and a bound on
+       the kick where it is short.
+     - not recorded yet (pending: comparator_kick)

@@ -13,37 +13,37 @@ CLK --> [clkgen: ph1, ph1e, ph2, ph2e, input and output chopper phases, DAC sele
 
 ## Results
 
-The figures below come from one local run of `.ci/run` on a clean clone (2026-12-22, commit 6c5d5ef), in which both configurations read `SIGNOFF PASS`. A second full run on a clean clone of commit 3beb2ef, after the later changes to the docs, the records and a default argument of the model's run, gave exactly the same figures and also read `SIGNOFF PASS` (Run time below). Each row holds at every corner (tt, ss_hot, ff_cold, ss_cold) unless it names one, and the margin is taken at the worst corner. The source says how the figure was made: the model (`model/modulator.py`, with its parameters from block simulations at the same corner on integ1's extracted layout and the other blocks' schematics), the transistors with integ1 as its extracted layout (each run's cells.spice holds Magic's extraction of integ1, although signoff's own table for this configuration, whose kind is models, labels every row "schematic"), the schematic alone, or the logic.
+The figures below come from one local run of `.ci/run` on a clean clone of commit 6efb236 (2026-12-23, empty HOME, 8-core AMD EPYC at 2.45 GHz, nothing else running), in which both configurations read `SIGNOFF PASS`. The commits after it change only the README, the datasheet and other documents, the layout picture, and the hand-run bias_op bench. Each row holds at every corner (tt, ss_hot, ff_cold, ss_cold) unless it names one, and the margin is taken at the worst corner. The source says how the figure was made: the model (`model/modulator.py`, with its parameters from block simulations at the same corner on integ1's extracted layout and the other blocks' schematics), the transistors with integ1 as its extracted layout (each run's cells.spice holds Magic's extraction of integ1, although signoff's own table for this configuration, whose kind is models, labels every row "schematic"), the schematic alone, or the logic. Where a figure scatters, the last column but one gives its 1 sigma.
 
-| Row | Limit | Worst figure | Where | Margin | Source |
-|---|---|---|---|---|---|
-| Peak SNDR in 20 kHz near -4 dBFS | at least 85 dB | 85.30 dB | ss_hot (86.06 to 86.61 dB elsewhere) | 0.30 dB | model |
-| Input-referred noise, 10 Hz to 20 kHz, inputs shorted, 105 C (estimate) | at most 15 uVrms | 12.44 uVrms | ff_cold (11.86 to 11.99 elsewhere) | 2.56 uVrms | model |
-| Ones-density error at +0.5 V DC, 256 cycles after 32 | at most 1 % | 0.39 % | tt and ss_hot (0 % at ff_cold and ss_cold) | 0.61 % | transistors, extracted integ1 |
-| Model against transistors, ones-density at +0.5 V DC | at most 1 % | 0.39 % | tt, ss_hot and ff_cold (0 % at ss_cold) | 0.61 % | model and transistors, extracted integ1 |
-| Ones-density error at -0.8 V DC, tt | at most 1.5 % | 0.23 % | tt | 1.27 % | transistors, extracted integ1 |
-| Peak integrator output at -0.8 V DC, at the sampling instants, tt | at most 1.2 V | 0.70 V | tt | 0.50 V | transistors, extracted integ1 |
-| Start-up, OTA output common mode against VCMO at cycle 32 | at most 50 mV | 16.5 mV | ss_hot (10.8 to 16.2 mV elsewhere) | 33.5 mV | transistors, extracted integ1 |
-| Analog power, AVDD and reference, tt | at most 2.4 mW | 1.92 mW | tt (1.69 to 2.17 mW at the other corners) | 0.48 mW | transistors, extracted integ1 |
-| Settling of integ1 with integ2 as load, 80 ns after a 0.5 V step with a chopper reversal | at most 200 uV | 153.8 uV | ss_hot (0.23 to 5.3 uV elsewhere) | 46 uV | transistors, extracted integ1, in both configurations |
-| Residual offset of integ1, mean +/- 3 sigma of 20 mismatch samples | within +/-150 uV | -88.7 to +135.5 uV (mean +23.4 uV) | tt | 14.5 uV | transistors, extracted integ1 |
-| OTA1 differential / common-mode phase margin, worse of ph2 and between the phases | at least 60 / 45 deg | 66.5 / 94.1 deg | ss_hot / ff_cold | 6.5 / 49.1 deg | OTA1's schematic in integ1's switch subcircuits |
-| OTA2 differential / common-mode phase margin | at least 60 / 45 deg | 68.8 / 78.0 deg | ff_cold / ss_cold | 8.8 / 33.0 deg | schematic |
-| Comparator offset, mean +/- 3 sigma of 20 mismatch samples (the project's own row) | within +/-12 mV | -7.77 to +7.65 mV | tt | 4.2 mV | schematic |
-| Decimator bench, failed checks against the Python sinc3 | 0 | 0 | one run | | logic, Icarus |
-| Decimator reset test, unknown outputs | 0 | 0 | one run | | logic, Icarus |
-| Decimator through the OpenROAD flow: routing violations, setup and hold slack at the slow and fast libraries with a 5 % derate | 0, at least 0 ns, at least 0 ns | 0, 16.9 ns, 0.148 ns | one run | 16.9 ns, 0.148 ns | gate level after routing |
-| integ1 drawn: DRC, LVS, settle on the extraction (signoff/gulchop_integ1.toml) | no error, match, 200 uV | 0 errors, match, 153.8 uV | every corner | 46 uV | layout, 166,263 um2, 2.52 pF of wiring |
+| Row | Limit | Worst figure | Where | Margin | Scatter | Source |
+|---|---|---|---|---|---|---|
+| Peak SNDR in 20 kHz near -4 dBFS, peak of the 16-phase means at -6 to -3 dBFS | at least 85 dB | 86.70 dB | ss_hot (87.06 to 87.16 dB elsewhere) | 1.70 dB | 0.08 dB (standard error of the mean) | model |
+| Input-referred noise, 10 Hz to 20 kHz, inputs shorted, 105 C (estimate) | at most 15 uVrms | 11.40 uVrms | ff_cold (10.41 to 10.86 elsewhere) | 3.60 uVrms | | model (model_noise) |
+| Ones-density error at +0.5 V DC, 256 cycles after 32 | at most 1 % | 0.39 % | tt, ss_hot and ss_cold (0 % at ff_cold) | 0.61 % | one bit of 256 is 0.39 % | transistors, extracted integ1 |
+| Model against transistors, ones-density at +0.5 V DC | at most 1 % | 0.78 % | ss_hot and ss_cold (0.39 % at tt and ff_cold) | 0.22 % | one bit of 256 is 0.39 % | model and transistors, extracted integ1 |
+| Ones-density error at -0.8 V DC, tt | at most 1.5 % | 0.16 % | tt | 1.34 % | | transistors, extracted integ1 |
+| Peak integrator output at -0.8 V DC, at the sampling instants, tt | at most 1.2 V | 0.73 V | tt | 0.47 V | | transistors, extracted integ1 |
+| Start-up, OTA output common mode against VCMO at cycle 32 | at most 50 mV | 19.6 mV | ff_cold (8.0 to 10.8 mV elsewhere) | 30.4 mV | | transistors, extracted integ1 |
+| Analog power, AVDD and reference, tt | at most 2.4 mW | 2.04 mW | tt | 0.36 mW | | transistors, extracted integ1 |
+| Settling of integ1 with integ2 as load, 80 ns after a 0.5 V step with a chopper reversal | at most 200 uV | 177.0 uV | ss_hot (0.05 to 9.3 uV elsewhere) | 23 uV | | transistors, extracted integ1, in both configurations |
+| Residual offset of integ1, mean +/- 3 sigma of 20 mismatch samples | within +/-150 uV | -101.7 to +63.8 uV (mean -18.9 uV) | tt | 48.3 uV | sigma 27.6 uV over the samples | transistors, extracted integ1 |
+| OTA1 differential / common-mode phase margin, worse of ph2 and between the phases | at least 60 / 45 deg | 65.3 / 91.2 deg | ss_hot / ff_cold | 5.3 / 46.2 deg | | OTA1's schematic in integ1's switch subcircuits |
+| OTA2 differential / common-mode phase margin | at least 60 / 45 deg | 67.6 / 76.0 deg | ff_cold / ss_cold | 7.6 / 31.0 deg | | schematic |
+| Comparator offset, mean +/- 3 sigma of 20 mismatch samples (the project's own row) | within +/-12 mV | -7.77 to +7.65 mV | tt | 4.2 mV | | schematic |
+| Decimator bench, failed checks against the Python sinc3 | 0 | 0 | one run | | | logic, Icarus |
+| Decimator reset test, unknown outputs | 0 | 0 | one run | | | logic, Icarus |
+| Decimator through the OpenROAD flow: routing violations, setup and hold slack at the slow and fast libraries with a 5 % derate | 0, at least 0 ns, at least 0 ns | 0, 16.9 ns, 0.148 ns | one run | 16.9 ns, 0.148 ns | | gate level after routing |
+| integ1 drawn: DRC, LVS, settle on the extraction (signoff/gulchop_integ1.toml) | no error, match, 200 uV | 0 errors, match, 177.0 uV | every corner | 23 uV | | layout, 210,604 um2, 3.25 pF of wiring |
 
-The stretch rows are missed: the peak SNDR reads 85.30 dB against 90 dB, which the ideal second-order loop (88.3 dB of peak SQNR) cannot reach, and the offset reads -88.7 to +135.5 uV against +/-50 uV. The comparator row is the project's own: its offset reaches the modulator input as 3.2e-3 of itself through the resonator. The modulator's total input offset, integ1's residual plus that share, is -92 to +138 uV (mean +23 uV) at 3 sigma, over the 50 uV that the plan aims at (see Offset below).
+The stretch rows are missed: the peak SNDR reads 86.70 dB against 90 dB, which the ideal second-order loop (88.3 dB of peak SQNR) cannot reach, and the offset reads -101.7 to +63.8 uV against +/-50 uV. The comparator row is the project's own: its offset reaches the modulator input as 3.2e-3 of itself through the resonator. The modulator's total input offset, integ1's residual plus that share, is -105 to +68 uV (mean -19 uV) at 3 sigma at tt, over the 50 uV that the plan aims at (see Offset below).
 
-The SNDR row has a margin of 0.30 dB at ss_hot, while a two-phase mean such as the bench's scatters by about 0.26 dB (1 sigma) with the noise draw. The records at eight phases read 85.54 dB there (`doc/records.md`). The planted faults were all caught in the same run: the bias diode's width (settle reads 1.02 to 1.16 V), integ1's capacitor unit (noise 20.2 to 21.6 uVrms), the decimator's valid count (14 failed checks), and the layout's crossed Cs1 unit and the left-plate switch widths (both LVS mismatches).
+The SNDR figure is the peak over -6 to -3 dBFS of the mean over sixteen starting phases at each level, so its scatter is the standard error of that mean, 0.08 to 0.12 dB. The margin at ss_hot is 1.70 dB over the specification's 85 dB, and 0.20 dB over the 86.5 dB that the design aims at, about 2.4 times that scatter. It comes from the dummy pair Cd, which takes the signal out of the reference pins' charge, from the noise estimate that counts the ph2 switches once (10.41 uV at ss_hot and 105 C against 11.86 uV before, `doc/noise_estimate.md`), and from OTA1's degenerated current sources (`doc/ota1_noise.md`). The agreement row holds by 0.22 %, which is less than the 0.39 % of one bit of the 256 counted: the model reads one bit above the ideal 0.75 at three corners and the transistors one bit below, so a single bit more in either would miss it (pending: agreement_margin). The planted faults were all caught in the same run: the bias diode's width (settle reads 66.5 uV to 10.05 mV, over the limit at three corners), integ1's capacitor unit (noise 19.2 to 20.7 uVrms), the decimator's valid count (14 failed checks), and the layout's crossed Cs1 unit and the left-plate switch widths (both LVS mismatches).
 
 ![Modulator at tt](doc/modulator_tt.png)
 
 The plot shows the tt run of the modulator bench in the CI run above, with the extracted integ1: the integrator outputs at the sampling instants, and the running ones-density of the counted cycles against the ideal 0.75. `model/plot.py` made it from that run's waveforms, and `make` makes the same plot under build/.
 
-`signoff/pending` lists every open item with its reason, and CI prints it. No row of the specification is on it. It holds the cascade stage, which is not designed yet, the design items that miss the plan's aims (the chopper's alternating error, the total offset, the stretch SNDR and the simulation time), and the two places where a block simulation uses OTA1's schematic rather than the extracted integ1 (loops, and the model's finite gain and OTA1 noise that come from it).
+`signoff/pending` lists every open item with its reason, and CI prints it. No row of the specification is on it. It holds the cascade stage, which is not designed yet, the design items that miss the plan's aims (the total offset, the agreement row's margin, the stretch SNDR and the simulation time), the review findings whose runs are still to be made (each corner's clock timing, the offset at the worst supply, the bias current's tolerance and the comparator's kick on x2), and the two places where a block simulation uses OTA1's schematic rather than the extracted integ1 (loops, and the model's finite gain and the ph2 noise across Cs1 that come from it).
 
 ## Set-up
 
@@ -94,13 +94,13 @@ Between the phases only Ci1 closes OTA1's loop, and its crossover then comes nea
 
 ## Offset
 
-The offset row judges integ1 alone: its drift over 256 cycles with the inputs shorted, referred to the input. What the chopper does not remove is the charge that the summing-node switches and the input chopper's gates inject, on the P and N sides alike but for their mismatch. Short runs that gave one device at a time one sigma of the kit's mismatch found that the mismatch of the gate area counts most, in the ph2e pair, the input chopper and the ph1e pair in that order, which is why the last two are as narrow as OTA1's margin and ph1's settling allow. The mean of the 20 samples is +23 uV, where the schematic's nominal run reads 0 and its 20 samples (with the earlier switch sizes) averaged +2 uV, so most of it comes with the layout; the grounded riser shields took the extracted nominal run from +38 to +9 uV, before the switches were narrowed (`doc/failures.md`). The comparator's offset Vc adds to the modulator's input offset, because with g the loop has no pole at DC: on average u - y = (g/a1) x2, so Vc appears at the input as 3.2e-3 Vc, unchopped. The comparator's 20-sample offset is -7.8 to +7.6 mV at 3 sigma, so its share is about 25 uV, and the modulator's total input offset is -92 to +138 uV (mean +23 uV). That total misses the 50 uV aim, and the pending row modulator_offset lists the attempts.
+The offset row judges integ1 alone: its drift over 256 cycles with the inputs shorted, referred to the input. What the chopper does not remove is the charge that the summing-node switches and the input chopper's gates inject, on the P and N sides alike but for their mismatch. Short runs that gave one device at a time one sigma of the kit's mismatch found that the mismatch of the gate area counts most, in the ph2e pair, the input chopper and the ph1e pair in that order, which is why the last two are as narrow as OTA1's margin and ph1's settling allow. The mean of the 20 samples is -18.9 uV with a sigma of 27.6 uV. Before the dummy pair Cd and OTA1's degeneration the same bench read +23.4 uV with a sigma of 37.4 uV, and the extracted nominal run moved from +10.3 to -14.9 uV when Cd was drawn, for a reason that short diagnostic runs did not find (`doc/failures.md`). Note that new devices change which mismatch draw each device gets, so the samples of the two netlists do not pair up. The grounded riser shields took the extracted nominal run from +38 to +9 uV, before the switches were narrowed. The comparator's offset Vc adds to the modulator's input offset, because with g the loop has no pole at DC: on average u - y = (g/a1) x2, so Vc appears at the input as 3.2e-3 Vc, unchopped. The comparator's 20-sample offset is -7.8 to +7.6 mV at 3 sigma, so its share is about 25 uV, and the modulator's total input offset is -105 to +68 uV (mean -19 uV, the two sigmas added in quadrature). That total misses the 50 uV aim, and the pending row modulator_offset lists the attempts. The offset row is judged at tt alone, and the worst supply (3.6 V, where the switches' overdrive and their charge are largest) has no run yet (pending: offset_worst_supply).
 
 ## Layout
 
 ![integ1 layout](doc/integ1_layout.png)
 
-`layout/integ1.py` draws integ1 with the kit's PCells in one klayout.db script (`make layout` writes build/gds/integ1.gds). OTA1's input pair is interdigitated ABBA ABBA in four parts a side with dummies at the ends, and the OTA core is mirrored about the tail. Both choppers stand mirrored next to the risers. Ci1 stands in eight columns of four units, P N N P N P P N, so that both sides share one centroid and meet the dummies alike, with Cs1 in one common-centroid row above it, dummy units round both, and Cg, the CMFB and lead capacitors in twins beside them. The block is 353.8 x 470.0 um and its extracted wiring is 2.5 pF (with the shields). The riser and bus order keeps the nets that float during a reversal away from those that the reversal swaps, which took the extracted alternating part of the chopper error from 8.7e-4 to about 1e-5. Each pair of twin risers stands between two grounded Metal4 shields: without them the RIGHTN riser ran beside SUMP's for the height of the block (2.3 fF against 0.41 fF for their twins), and the extracted integ1 read a systematic offset of +38 uV where the schematic reads 0 (`doc/failures.md`).
+`layout/integ1.py` draws integ1 with the kit's PCells in one klayout.db script (`make layout` writes build/gds/integ1.gds). OTA1's input pair is interdigitated ABBA ABBA in four parts a side with dummies at the ends, and the OTA core is mirrored about the tail. Both choppers stand mirrored next to the risers. Ci1 stands in eight columns of four units, P N N P N P P N, so that both sides share one centroid and meet the dummies alike, with Cs1 in one common-centroid row above it and Cd in the same column order one row above Cs1, dummy units round them, and Cg, the CMFB and lead capacitors in twins beside them. OTA1's degeneration resistors stand in its nMOS row. The block covers 210,604 um2 and its extracted wiring is 3.25 pF (with the shields), against 166,263 um2 and 2.52 pF before Cd and the degeneration. The riser and bus order keeps the nets that float during a reversal away from those that the reversal swaps, which took the extracted alternating part of the chopper error from 8.7e-4 to about 1e-5. With the present layout settle reads 7.7e-6 to 9.5e-6 for it at the four corners, within the plan's aim of 1e-5, and -3.1e-5 to -4.2e-5 for the leak. Each pair of twin risers stands between two grounded Metal4 shields: without them the RIGHTN riser ran beside SUMP's for the height of the block (2.3 fF against 0.41 fF for their twins), and the extracted integ1 read a systematic offset of +38 uV where the schematic reads 0 (`doc/failures.md`).
 
 signoff/gulchop_integ1.toml judges the drawn block alone: DRC on the kit's KLayout deck, LVS with Magic and Netgen, extraction, and settle at every corner on the extracted netlist. In signoff/gulchop.toml integ1 is a leaf cell with its layout, so the modulator, settle and offset benches all simulate the extraction. loops still simulates OTA1's schematic, because the drawn block cannot be broken open at OTA1's inputs.
 
@@ -110,7 +110,7 @@ signoff/gulchop_integ1.toml judges the drawn block alone: DRC on the kit's KLayo
 
 The noise row reads the model_noise bench, which runs only the capacitors and loops at the corner and 105 C. Its estimate is the root sum square of three terms: ph1 kT/C of Cs1, 2kT/(Cs1 OSR); the ph2 .noise of the differential voltage across Cs1, which holds OTA1 and the ph2 switches once, taken at its fs/2 value below fs/2 (where the chopper moves the 1/f part) and integrated whole to 10 GHz, over OSR; and integ2's kT/C and ph2 noise through the first integrator (`doc/noise_estimate.md` has the terms against the earlier estimate). The model bench computes the same terms at its own corner. Its SNDR figure is the peak over -6 to -3 dBFS of the mean over sixteen starting phases of the sine at each level, with that mean's standard error beside it (sndr_peak_scatter_db), at a fixed seed. The bitstream's in-band noise with shorted inputs also holds dithered quantization noise, so the bench prints it for information only. The modulator bench runs the model after its own transistor run, from the same start and input, for the agreement row, and its transistor figures come out before the model part starts.
 
-`model/spectrum.py` reads SNDR, in-band noise and density from a bitstream with numpy and scipy, and checks the fundamental against the known input in sign and amplitude. `tests/test_spectrum.py` holds it to a clean sine of known SNDR, a flipped sign, a halved reference, and truncated and garbled streams (`tests/cases/`). `make records` runs the longer records at every corner: SNDR against level, the DC transfer with and without the resonator (gain error -479 to -513 ppm and INL 119 to 126 uV over +/-0.8 V with g, finding 9 of the design review), a 2^19-sample spectrum and the cost of the reference source at the worst corner (`doc/records.md`).
+`model/spectrum.py` reads SNDR, in-band noise and density from a bitstream with numpy and scipy, and checks the fundamental against the known input in sign and amplitude. `tests/test_spectrum.py` holds it to a clean sine of known SNDR, a flipped sign, a halved reference, and truncated and garbled streams (`tests/cases/`). `make records` runs the longer records at every corner: SNDR against level, the DC transfer with and without the resonator (gain error -290 to -353 ppm and INL 94.7 to 101.5 uV over +/-0.8 V with g, finding 9 of the design review, records of commit ed1dad0), a 2^19-sample spectrum and the cost of the reference source at the worst corner (`doc/records.md`).
 
 ## Decimator
 
@@ -136,24 +136,34 @@ The modulator benches drive the inputs through 100 ohm and 1 nF, the reference t
 
 ## Run time
 
-The last full run of `.ci/run` was on a clean clone of commit 3beb2ef, with an empty HOME, on this machine (8 cores, no other load), 2026-12-22. It took 61.5 minutes of wall time and 379.3 CPU minutes in all (user and system time of every process it started, read with `/usr/bin/time -v`), and gave the same figures as the run of 6c5d5ef in the Results above. The aims are at most 30 minutes on 8 cores and at most 160 CPU minutes, so that a 2-core machine finishes in about 85. This run misses both, by 31.5 minutes and by 219 CPU minutes. A 2-core machine would need about 190 minutes, over CI's 120-minute limit, and a 4-core machine about 95. The pending row simulation_time carries the miss. The earlier run of 6c5d5ef took 61.2 minutes and 342.9 CPU minutes while up to five other processes shared the machine for its first 20 minutes, and the run of efcee80, before the model, the decimator and the flow, took 71.8 minutes and 446.7 CPU minutes.
+The last full run of `.ci/run` was on a clean clone of commit 6efb236, with an empty HOME, on this 8-core AMD EPYC at 2.45 GHz with no other load, 2026-12-23. It took 49.1 minutes of wall time and 364.5 CPU minutes in all (user and system time of every process it started, read with `/usr/bin/time -v`), and `make test` took 48 of those minutes. The aims are at most 30 minutes on 8 cores, at most 75 minutes on an 8-core machine at 2.0 GHz (about 40 minutes on this one), and at most 160 CPU minutes. This run misses all three, and the pending row simulation_time carries the miss. An earlier clean-clone run of commit 39a426b took 108.0 minutes and 688.6 CPU minutes on an 8-core AMD EPYC at 2.0 GHz, 1.8 times the 61.5 and 379.3 of commit 3beb2ef on this machine, so the present run would take about 88 minutes there, inside CI's 120-minute limit but over its 75-minute aim. A 2-core machine would need about 180 minutes, over the limit.
 
-Where the time goes in the run of 3beb2ef, in wall minutes a run from each run's files. Eight runs shared the eight cores, and the sum, 378.9 minutes, matches the CPU total:
+Where the time goes in the run of 6efb236, in wall minutes of each run read from its files. Eight runs shared the eight cores for most of the run, and both configurations ran side by side.
 
 | Bench | Runs in CI | Minutes a run | Minutes in all |
 |---|---|---|---|
-| offset (integ1 alone, extracted, 272 cycles) | 20 mismatch samples at tt | 7.0 to 7.5 | 146 |
-| modulator (whole modulator, extracted integ1, 288 cycles, then the model) | 4 corners | 25.1 (ss_hot) to 29.2 (ff_cold), of which the model part 4.5 to 6.1 | 109 |
-| model (block simulations and the model) | 4 corners, and each again at 105 C for the noise row | 4.0 to 4.9 | 34 |
-| comparator_decision | 20 mismatch samples at tt | 1.2 to 1.6 | 25 |
-| modulator_minus | tt | 22.3 | 22 |
-| model under the planted capacitor-unit fault | 4 corners at 105 C | 4.1 to 5.2 | 19 |
-| settle, in each of the two configurations | 4 corners each | 1.2 to 1.8 | 11 |
-| settle under the planted bias fault | 4 corners | 1.7 to 2.0 | 8 |
-| flow (two threads) | once | 3.2 | 3 |
+| offset (integ1 alone, extracted, 272 cycles) | 20 mismatch samples at tt | 7.0 to 10.2 | 159 |
+| modulator (whole modulator, extracted integ1, 288 cycles, then the model) | 4 corners | 28.0 (tt) to 31.1 | 119 |
+| modulator_minus | tt | 24.3 | 24 |
+| comparator_decision | 20 mismatch samples at tt | 1.1 to 1.2 | 23 |
+| model (block simulations and the model) | 4 corners | 4.1 to 5.7 | 19 |
+| settle, in each of the two configurations, and under the planted bias fault | 12 runs | 1.2 to 2.1 | about 19 |
+| flow (two threads) | once | 2.7 | 3 |
+| model_noise, and under the planted capacitor-unit fault | 8 runs | 0.4 | 3 |
 | loops, decimator and its fault, DRC, LVS, extraction, Python tests | | | about 2 |
 
-The offset row is the largest part: 20 samples of 272 cycles on the extraction. Its gear steps at reltol=1e-4 are kept because looser settings moved a mismatch sample by up to 5 uV (`doc/simulation_time.md`). The whole-modulator runs take 20.6 to 23.7 minutes for their transistor part, against aims of 15 at tt and 20 at ss_cold. The model bench runs its block simulations again at 105 C for the noise row at every corner, so ss_hot's run at 105 C is made twice, and the modulator bench repeats the model bench's block simulations at its corner for the agreement row.
+What each change did, against the run of 3beb2ef (61.5 wall and 379.3 CPU minutes on this machine):
+
+| Change | Effect |
+|---|---|
+| Locked rows in the order longest bench first, so the four whole-modulator runs start at once | The wall time is now about the CPU total over eight cores, since the long runs no longer start late |
+| Noise row on its own bench (model_noise: capacitors and loops only) | The model bench no longer runs again at 105 C, and the planted noise fault reruns 0.4 minutes a corner instead of 4 to 5: about 34 CPU minutes saved |
+| Both configurations side by side in `make signoff` | The drawn block's configuration (about 4 minutes) no longer waits for the other one |
+| OTA1 with fewer and wider fingers (162 to 129 extracted MOS devices before Cd) | Cd's eighteen new fingers and OTA1's resistors took the saving back: two offset samples run side by side took 7.3 minutes against 7.2 before (local runs at tt) |
+| Model bench at sixteen phases a level | 13 seconds more a corner |
+| KLU in the offset bench (tried, not kept) | Two samples at tt had not finished after 20 minutes against 7.2 for the bench's Sparse solver |
+
+The offset row is the largest part, 20 samples of 272 cycles on the extraction at gear steps of reltol=1e-4, which the comparisons in `doc/simulation_time.md` keep. Of each whole-modulator run the model part takes about as long as the model bench at its corner (4 to 6 minutes), so the transistor part takes about 23 to 26 minutes.
 
 ## Tree
 

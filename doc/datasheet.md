@@ -4,10 +4,11 @@ gulchop is the sensor ADC of a mixed-signal microcontroller on IHP SG13G2: a cho
 
 ## Features
 
-- Peak SNDR of 85.3 dB at the worst corner and 86.1 dB at typical, near -4 dBFS in 20 kHz (model)
-- Input-referred noise of 12.4 uVrms or less from 10 Hz to 20 kHz at 105 C (model, estimate)
-- Chopped first integrator with a residual offset within -89 to +136 uV at 3 sigma (extracted layout)
-- 1.92 mW from AVDD and the reference at typical (transistors)
+- Peak SNDR of 86.7 dB at the worst corner and 87.1 dB at typical, near -4 dBFS in 20 kHz (model)
+- Input-referred noise of 11.4 uVrms or less from 10 Hz to 20 kHz at 105 C (model, estimate)
+- Chopped first integrator with a residual offset within -102 to +64 uV at 3 sigma at typical (extracted layout)
+- 2.04 mW from AVDD and the reference at typical (transistors)
+- Reference load that depends neither on the input nor on the bit, from a dummy capacitor pair
 - AVDD 3.0 to 3.6 V on thick-oxide devices, DVDD 1.08 to 1.32 V for the bitstream and the decimator, -40 to 105 C
 - sinc3 decimator by 128 with an unsigned 22-bit word and a valid strobe
 
@@ -46,31 +47,31 @@ Over the corners tt (3.3 V, 1.2 V, 27 C), ss_hot (3.0 V, 1.08 V, 105 C), ff_cold
 - transistors, extracted integ1: ngspice on the whole circuit or on integ1, with integ1 as its extracted layout and every other block as its schematic with junction areas and wire estimates
 - schematic: ngspice on the block's schematic
 
-The runs are the local `.ci/run` of commit 6c5d5ef on a clean clone (CI) and `make records` of commit c8963ae (records, `doc/records.md`), which took its parameters from the model bench at the same netlists.
+The runs are the local `.ci/run` of commit 6efb236 on a clean clone (CI) and `make records` of commit ed1dad0 (records, `doc/records.md`), which took its parameters from the model and model_noise benches at the same netlists (the commits between them change documents and a hand-run bench only).
 
 | Parameter | Conditions | Min | Typ | Max | Source | Run |
 |---|---|---|---|---|---|---|
-| Peak SNDR in 20 kHz | mean of two phases, peak over -6 to -3 dBFS | 85.30 dB (ss_hot) | 86.06 dB | 86.61 dB (ff_cold) | model | CI |
-| Peak SNDR in 20 kHz | mean of eight phases, peak over -6 to -3 dBFS | 85.54 dB (ss_hot) | 86.11 dB | 86.30 dB (ss_cold) | model | records |
-| SNDR, SNR and THD | -4 dBFS, 2^19 samples, ss_hot | | 85.03 dB, 86.77 dB, -89.8 dBc | | model | records |
-| Dynamic range | to SNDR = 0 dB, extrapolated | 92.5 dB (ss_hot) | 93.1 dB | 93.8 dB (ss_cold) | model | records |
-| Input-referred noise, 10 Hz to 20 kHz | inputs shorted, 105 C, estimate from kT/C and .noise | 11.86 uVrms (ss_hot) | 11.99 uVrms | 12.44 uVrms (ff_cold) | model | CI |
-| DC gain error | best-fit line over +/-0.8 V | -513 ppm (ff_cold) | -503 ppm | -479 ppm (ss_cold) | model | records |
-| INL | from that line, over +/-0.8 V, 1 ppm = 1 uV | 119 uV (ff_cold) | 122 uV | 126 uV (ss_hot) | model | records |
-| Ones-density error | +0.5 V DC, 256 cycles after 32 | 0 % (ff_cold, ss_cold) | 0.39 % | 0.39 % (ss_hot) | transistors, extracted integ1 | CI |
-| Ones-density error, and peak integrator output | -0.8 V DC, tt | | 0.23 %, 0.70 V | | transistors, extracted integ1 | CI |
-| Model against transistors | ones-density difference at +0.5 V DC | 0 % (ss_cold) | 0.39 % | 0.39 % (ss_hot, ff_cold) | model and transistors | CI |
-| Residual offset of integ1 | inputs shorted, 20 mismatch samples, tt | -88.7 uV | +23.4 uV mean | +135.5 uV | transistors, extracted integ1 | CI |
+| Peak SNDR in 20 kHz | mean of sixteen phases, peak over -6 to -3 dBFS, standard error 0.08 to 0.12 dB | 86.70 dB (ss_hot) | 87.06 dB | 87.16 dB (ff_cold) | model | CI |
+| Peak SNDR in 20 kHz | mean of eight phases in a call of their own, peak over -6 to -3 dBFS | 86.60 dB (ss_hot) | 86.99 dB | 87.46 dB (ff_cold) | model | records |
+| SNDR, SNR and THD | -4 dBFS, 2^19 samples, ss_hot, phases 0 and pi/3 | | 86.57 and 86.13 dB, 87.41 and 87.28 dB, -94.2 and -92.5 dBc | | model | records |
+| Dynamic range | to SNDR = 0 dB, extrapolated | 93.0 dB (ss_hot) | 93.7 dB | 94.3 dB (ss_cold) | model | records |
+| Input-referred noise, 10 Hz to 20 kHz | inputs shorted, 105 C, estimate from ph1 kT/C and the ph2 .noise across Cs1 | 10.41 uVrms (ss_hot, ss_cold) | 10.86 uVrms | 11.40 uVrms (ff_cold) | model | CI |
+| DC gain error | best-fit line over +/-0.8 V | -353 ppm (ff_cold) | -330 ppm | -290 ppm (ss_cold) | model | records |
+| INL | from that line, over +/-0.8 V, 1 ppm = 1 uV | 94.7 uV (ff_cold) | 95.9 uV | 101.5 uV (ss_hot) | model | records |
+| Ones-density error | +0.5 V DC, 256 cycles after 32 | 0 % (ff_cold) | 0.39 % | 0.39 % (ss_hot, ss_cold) | transistors, extracted integ1 | CI |
+| Ones-density error, and peak integrator output | -0.8 V DC, tt | | 0.16 %, 0.73 V | | transistors, extracted integ1 | CI |
+| Model against transistors | ones-density difference at +0.5 V DC | 0.39 % (ff_cold) | 0.39 % | 0.78 % (ss_hot, ss_cold) | model and transistors | CI |
+| Residual offset of integ1 | inputs shorted, 20 mismatch samples, tt | -101.7 uV | -18.9 uV mean | +63.8 uV | transistors, extracted integ1 | CI |
 | Comparator offset | 20 mismatch samples, tt | -7.77 mV | | +7.65 mV | schematic | CI |
-| Total input offset | integ1's residual plus 3.2e-3 of the comparator's | -92 uV | +23 uV mean | +138 uV | sum of the two rows above | CI |
-| Settling of integ1 | 0.5 V step with a chopper reversal, error at 80 ns | 0.23 uV (ff_cold) | 2.0 uV | 153.8 uV (ss_hot) | transistors, extracted integ1 | CI |
-| Start-up | OTA output common mode at cycle 32 of a supply ramp | 10.8 mV (ss_cold) | 15.9 mV | 16.5 mV (ss_hot) | transistors, extracted integ1 | CI |
-| Analog power | AVDD and reference | 1.69 mW (ss_cold) | 1.92 mW | 2.17 mW (ff_cold) | transistors, extracted integ1 | CI |
-| OTA1 / OTA2 phase margin | worse of ph2 and the gap between the phases | 66.5 / 68.8 deg | 69.4 / 69.8 deg | 70.7 / 70.5 deg | schematic | CI |
+| Total input offset | integ1's residual plus 3.2e-3 of the comparator's, sigmas in quadrature | -105 uV | -19 uV mean | +68 uV | the two rows above | CI |
+| Settling of integ1 | 0.5 V step with a chopper reversal, error at 80 ns | 0.05 uV (ff_cold) | 5.0 uV | 177.0 uV (ss_hot) | transistors, extracted integ1 | CI |
+| Start-up | OTA output common mode at cycle 32 of a supply ramp | 8.0 mV (ss_cold) | 9.8 mV | 19.6 mV (ff_cold) | transistors, extracted integ1 | CI |
+| Analog power | AVDD and reference | 1.81 mW (ss_hot, ss_cold) | 2.04 mW | 2.29 mW (ff_cold) | transistors, extracted integ1 | CI |
+| OTA1 / OTA2 phase margin | worse of ph2 and the gap between the phases | 65.3 (ss_hot) / 67.6 (ff_cold) deg | 67.8 / 69.1 deg | 68.5 (ff_cold) / 70.1 (ss_hot) deg | schematic | CI |
 
-The peak SNDR of the worst corner is 0.3 dB above the specification's 85 dB, and a two-phase mean scatters by about 0.26 dB (1 sigma) with the noise draw. The quantization noise of the loop dominates, because the ideal second-order loop reads 88.3 dB of peak SQNR (`doc/chopper_error.md`). The thermal noise and a third harmonic take the rest, and the reference droop carries most of that harmonic (-89.3 dBc at 10 ohm against -92.2 dBc with a stiff source, records). With a stiff reference source the worst corner gains about 0.9 dB (86.03 against 85.10 dB at -4 dBFS over eight phases, records), and with 50 ohm a pin it loses 4.3 dB, so the 10 ohm limit of the reference pins is a real one.
+The peak SNDR of the worst corner is 1.7 dB above the specification's 85 dB, against a standard error of 0.08 dB for its sixteen-phase mean. The quantization noise of the loop dominates, because the ideal second-order loop reads 88.3 dB of peak SQNR (`doc/chopper_error.md`), and the thermal noise takes most of the rest. The dummy pair Cd makes each reference pin's charge independent of the signal, so the reference source no longer moves the SNDR within its scatter: at ss_hot and -4 dBFS the records read 86.27, 86.47 and 86.51 dB over eight phases with a stiff source, 10 ohm and 50 ohm a pin, with H3 at -92.4 to -93.0 dBc, where before Cd 50 ohm cost 4.3 dB. The 10 ohm limit of the pin table stays, because no transistor run has tried more. The input pins pay for it with a load of about 98 kohm differential.
 
-The resonator g costs DC accuracy, because the loop has no pole at DC. With g = 0 the same model reads a gain error of -62 to -95 ppm and an INL of 22 to 30 uV over +/-0.8 V (records). Note that the model holds each OTA's gain at the end of its table beyond +/-0.5 V of integrator output, so it cannot show an integrator that clips. The overload level of -1.5 dBFS in the records is where the loop's own SNDR collapses, not a clipping figure.
+The resonator g costs DC accuracy, because the loop has no pole at DC. With g = 0 the same model reads a gain error of +67 to +126 ppm and an INL of 0.7 to 6.9 uV over +/-0.8 V (records). Note that the model holds each OTA's gain at the end of its table beyond +/-0.5 V of integrator output, so it cannot show an integrator that clips. The overload level of -1.5 dBFS in the records is where the loop's own SNDR collapses, not a clipping figure.
 
 ## Decimator
 
@@ -107,17 +108,19 @@ Noise estimate at 105 C by term against the specification's 15 uVrms (model, CI 
 
 ## Layout
 
-integ1 is drawn with the kit's PCells and is 353.8 x 470.0 um (166,263 um2). Ci1 stands in eight columns of four units, P N N P N P P N, with Cs1 in a common-centroid row above it, and each pair of twin risers stands between two grounded shields. The other blocks and the top level are not drawn.
+integ1 is drawn with the kit's PCells and covers 210,604 um2, with 3.25 pF of extracted wiring. Ci1 stands in eight columns of four units, P N N P N P P N, with Cs1 in a common-centroid row above it and the dummy pair Cd one row above Cs1 in the same column order, and each pair of twin risers stands between two grounded shields. The other blocks and the top level are not drawn.
 
 ![integ1 layout](integ1_layout.png)
 
 ## Not characterised
 
-- Noise on transistors. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from kT/C and OTA1's .noise, and OTA2's share is a hand estimate of 16kT/(3 gm).
+- Noise on transistors. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from ph1 kT/C and the ph2 .noise across the sampling capacitors (`noise_estimate.md`).
+- The bias current's tolerance. Every run uses IBIAS at its nominal 10 uA, so no tolerance is stated yet.
+- The offset at 3.6 V. The mismatch samples ran at tt (3.3 V, 27 C) only.
 - The model under mismatch. The model runs with the nominal block parameters at each corner, and mismatch enters only the offset rows on transistors.
 - PSRR, CMRR, input current, clock jitter and aliasing of out-of-band inputs.
 - The model at the crossing corners. Only the blocks' shortest benches ran there (`doc/crossings.md`).
 - OTA1's stability on the extracted layout. The loops bench simulates OTA1's schematic inside integ1's switch subcircuits.
 - The decimator after the flow in gate-level simulation. It is timed by static timing analysis only.
-- Offset drift over temperature. The mismatch samples ran at tt only.
+- Offset drift over temperature.
 - The 2-1 cascade, which is the next work.

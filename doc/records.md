@@ -3,18 +3,18 @@
 
 These are the records of the model that run too long for CI: SNDR against level, the DC transfer with and without the resonator, a long spectrum and the cost of the reference source at the worst corner, and the noise estimate. Each corner's model (model/modulator.py) takes its parameters from block simulations at that corner, with integ1 as its extracted layout and the other blocks as schematics. Every figure is measured with the code of the sign-off rows (model/spectrum.py and model/sinc3.py).
 
-Records run of commit c8963ae, clean tree. `make records` reuses a corner's bench runs while their parameters.json exist, so the commit that made the parameters is given per corner below.
+Records run of commit ed1dad0 with uncommitted changes. `make records` reuses a corner's bench runs while their parameters.json exist, so the commit that made the parameters is given per corner below.
 
 ## Corners
 
-Each corner's parameters come from the model bench (`python3 -m model.bench model`), run by `signoff sim` into build/records/CORNER. The bench simulates the blocks at the corner and saves the parameters that the sweeps below load. The SNDR and DC records use the run at the corner's own temperature. The specification takes the noise row at 105 C, so the noise terms come from the rerun at 105 C that `signoff sim` makes for that row. The last two columns are the bench's own figures from those runs.
+Each corner's parameters come from the model bench (`python3 -m model.bench model`), run by `signoff sim` into build/records/CORNER. The bench simulates the blocks at the corner and saves the parameters that the sweeps below load. The SNDR and DC records use the run at the corner's own temperature. The specification takes the noise row at 105 C, so the noise terms come from the model_noise bench, which `signoff sim` runs at 105 C in the same call. The last two columns are the benches' own figures.
 
 | Corner | Temperature | Noise run | Parameters made at | signoff sim | Bench peak SNDR | Bench noise |
 |---|---|---|---|---|---|---|
-| tt | 27 C | 105 C | 6c5d5ef with uncommitted changes | exit 0 after 502 s | 86.06 dB | 11.99 uVrms |
-| ss_hot | 105 C | 105 C | 6c5d5ef with uncommitted changes | exit 0 after 491 s | 85.30 dB | 11.86 uVrms |
-| ff_cold | -40 C | 105 C | 6c5d5ef with uncommitted changes | exit 0 after 529 s | 86.61 dB | 12.44 uVrms |
-| ss_cold | -40 C | 105 C | 6c5d5ef with uncommitted changes | exit 0 after 532 s | 86.33 dB | 11.86 uVrms |
+| tt | 27 C | 105 C | ed1dad0 | exit 0 after 330 s | 87.06 dB | 10.86 uVrms |
+| ss_hot | 105 C | 105 C | ed1dad0 | exit 0 after 320 s | 86.70 dB | 10.41 uVrms |
+| ff_cold | -40 C | 105 C | ed1dad0 | exit 0 after 377 s | 87.16 dB | 11.40 uVrms |
+| ss_cold | -40 C | 105 C | ed1dad0 | exit 0 after 418 s | 87.12 dB | 10.41 uVrms |
 
 ## SNDR against input level
 
@@ -22,53 +22,53 @@ The input is the model bench's sine, bin 37 of 131072 samples (1445 Hz), at phas
 
 We take the dynamic range as the distance from full scale to the level where the SNDR reaches 0 dB, extrapolated along a 1 dB/dB line fitted from -80 to -20 dBFS. The loop counts as overloaded at the first level above the peak whose SNDR lies more than 6 dB below the peak, or which cannot be measured.
 
-The SNDR of one row moves with its noise draw, and the draw changes with the number of rows in a call, so the bench's levels (-6 to -3 dBFS) are run once more at 8 starting phases. Their mean gives the peak near -4 dBFS with a small error, and their spread gives the scatter of a two-phase mean such as the bench's.
+The SNDR of one row moves with its noise draw, and the draw changes with the number of rows in a call, so the bench's levels (-6 to -3 dBFS) are run once more at 8 starting phases, as the model bench does. Their mean gives the peak near -4 dBFS with a small error, and their spread gives the scatter of a two-phase mean such as those of the sweep.
 
 | Corner | Peak of the sweep | At | Peak near -4 dBFS, 8 phases | Two-phase scatter (1 sigma) | Bench figure | Dynamic range | Overload |
 |---|---|---|---|---|---|---|---|
-| tt | 85.98 dB | -5 dBFS | 86.11 +/- 0.12 dB at -5 dBFS | 0.23 dB | 86.06 dB | 93.1 dB | -1.5 dBFS |
-| ss_hot | 85.74 dB | -5 dBFS | 85.54 +/- 0.13 dB at -5 dBFS | 0.26 dB | 85.30 dB | 92.5 dB | -1.5 dBFS |
-| ff_cold | 86.33 dB | -6 dBFS | 86.16 +/- 0.13 dB at -6 dBFS | 0.26 dB | 86.61 dB | 93.6 dB | -1.5 dBFS |
-| ss_cold | 86.36 dB | -5 dBFS | 86.30 +/- 0.14 dB at -5 dBFS | 0.29 dB | 86.33 dB | 93.8 dB | -1.5 dBFS |
+| tt | 86.85 dB | -4 dBFS | 86.99 +/- 0.14 dB at -5 dBFS | 0.27 dB | 87.06 dB | 93.7 dB | -1 dBFS |
+| ss_hot | 87.22 dB | -4 dBFS | 86.60 +/- 0.13 dB at -4 dBFS | 0.25 dB | 86.70 dB | 93.0 dB | -1.5 dBFS |
+| ff_cold | 87.34 dB | -5 dBFS | 87.46 +/- 0.13 dB at -4 dBFS | 0.26 dB | 87.16 dB | 93.9 dB | -1.5 dBFS |
+| ss_cold | 87.29 dB | -4 dBFS | 87.45 +/- 0.13 dB at -4 dBFS | 0.26 dB | 87.12 dB | 94.3 dB | -1.5 dBFS |
 
-The lowest peak near -4 dBFS is 85.54 dB at ss_hot, against the specification's 85 dB. The bench figure (the model bench's own two-phase peak over -6 to -3 dBFS from the same parameters) lies within 0.45 dB of the 8-phase peak, where a two-phase mean scatters by 0.23 to 0.29 dB. One row scatters by 0.33 to 0.41 dB (1 sigma). Over the levels of the range fit, the SNDR less the level spreads by at most 3.1 dB.
+The lowest peak near -4 dBFS is 86.60 dB at ss_hot, against the specification's 85 dB. The bench figure (the model bench's own two-phase peak over -6 to -3 dBFS from the same parameters) lies within 0.33 dB of the 8-phase peak, where a two-phase mean scatters by 0.25 to 0.27 dB. One row scatters by 0.36 to 0.38 dB (1 sigma). Over the levels of the range fit, the SNDR less the level spreads by at most 3.0 dB.
 
-Source: the model with the parameters of each corner's block simulations (extracted integ1), records run of commit c8963ae, clean tree.
+Source: the model with the parameters of each corner's block simulations (extracted integ1), records run of commit ed1dad0 with uncommitted changes.
 
 | Level (dBFS) | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| -100 | -8.99 | -10.08 | -8.67 | -8.66 |
-| -95 | -3.33 | -4.97 | -4.14 | -4.80 |
-| -90 | 0.90 | 0.35 | 0.23 | 2.56 |
-| -85 | 6.61 | 7.13 | 7.07 | 7.19 |
-| -80 | 13.83 | 13.07 | 14.39 | 14.07 |
-| -75 | 19.16 | 18.51 | 19.52 | 20.19 |
-| -70 | 23.87 | 23.29 | 24.36 | 24.75 |
-| -65 | 27.72 | 26.73 | 27.93 | 28.23 |
-| -60 | 31.04 | 31.70 | 32.16 | 32.05 |
-| -55 | 36.83 | 36.27 | 37.04 | 37.29 |
-| -50 | 42.41 | 42.02 | 42.47 | 43.05 |
-| -45 | 46.82 | 46.71 | 48.12 | 47.71 |
-| -40 | 53.34 | 52.70 | 53.60 | 54.11 |
-| -35 | 58.97 | 57.82 | 59.08 | 59.17 |
-| -30 | 63.68 | 62.83 | 64.27 | 64.67 |
-| -25 | 68.41 | 67.96 | 69.17 | 69.38 |
-| -20 | 73.91 | 73.00 | 74.41 | 74.51 |
-| -15 | 78.71 | 78.86 | 79.85 | 79.95 |
-| -10 | 83.66 | 82.72 | 83.49 | 84.30 |
-| -9 | 84.42 | 83.35 | 84.77 | 85.34 |
-| -8 | 85.00 | 84.52 | 85.64 | 85.32 |
-| -7 | 85.16 | 84.64 | 85.64 | 85.84 |
-| -6 | 85.82 | 85.51 | 86.33 | 85.90 |
-| -5 | 85.98 | 85.74 | 86.32 | 86.36 |
-| -4 | 85.79 | 85.26 | 86.22 | 85.88 |
-| -3 | 84.49 | 83.91 | 84.31 | 84.17 |
-| -2.5 | 83.32 | 82.95 | 83.61 | 83.50 |
-| -2 | 81.71 | 81.37 | 81.75 | 81.36 |
-| -1.5 | 79.18 | 78.52 | 79.27 | 79.26 |
-| -1 | 75.86 | 75.67 | 76.19 | 75.78 |
-| -0.5 | 70.38 | 70.34 | 70.36 | 70.36 |
-| 0 | 51.18 | 51.31 | 51.35 | 51.65 |
+| -100 | -10.53 | -8.13 | -9.38 | -8.92 |
+| -95 | -3.42 | -3.35 | -3.51 | -2.46 |
+| -90 | 1.89 | 1.66 | 1.71 | 2.39 |
+| -85 | 5.88 | 6.92 | 7.31 | 6.84 |
+| -80 | 14.60 | 13.72 | 14.67 | 14.97 |
+| -75 | 19.84 | 19.25 | 20.05 | 20.28 |
+| -70 | 24.92 | 23.99 | 24.59 | 25.27 |
+| -65 | 27.53 | 27.17 | 29.55 | 29.07 |
+| -60 | 32.34 | 32.02 | 32.02 | 32.69 |
+| -55 | 36.95 | 36.68 | 37.59 | 37.95 |
+| -50 | 43.42 | 42.17 | 43.49 | 43.48 |
+| -45 | 47.78 | 47.15 | 47.41 | 48.08 |
+| -40 | 53.56 | 53.38 | 54.18 | 54.78 |
+| -35 | 59.32 | 58.23 | 59.16 | 59.88 |
+| -30 | 64.07 | 63.66 | 64.49 | 64.99 |
+| -25 | 68.91 | 68.46 | 69.34 | 69.92 |
+| -20 | 74.48 | 73.70 | 74.60 | 75.04 |
+| -15 | 78.72 | 78.68 | 79.83 | 80.59 |
+| -10 | 83.73 | 83.90 | 84.11 | 84.20 |
+| -9 | 84.27 | 84.13 | 84.56 | 85.58 |
+| -8 | 85.34 | 84.67 | 85.67 | 86.04 |
+| -7 | 86.23 | 85.24 | 86.17 | 86.55 |
+| -6 | 86.78 | 86.15 | 86.96 | 86.98 |
+| -5 | 86.66 | 86.28 | 87.34 | 87.03 |
+| -4 | 86.85 | 87.22 | 86.75 | 87.29 |
+| -3 | 86.00 | 85.60 | 86.38 | 86.26 |
+| -2.5 | 85.20 | 84.29 | 85.22 | 85.50 |
+| -2 | 83.52 | 83.33 | 83.55 | 83.71 |
+| -1.5 | 80.92 | 80.41 | 80.95 | 80.54 |
+| -1 | 77.28 | 76.96 | 77.29 | 77.30 |
+| -0.5 | 71.11 | 70.96 | 71.08 | 71.08 |
+| 0 | 51.12 | 51.48 | 51.20 | 51.31 |
 
 ![SNDR against level](sndr_level.png)
 
@@ -80,20 +80,20 @@ The gain error, the offset and the INL come from the best-fit line over +/-0.8 V
 
 | Loop | Resonator | Gain error (ppm) | Offset (uV) | INL (ppm of FS = uV) | Resolution (uV) | Gain error over +/-0.9 V (ppm) | INL over +/-0.9 V (ppm) |
 |---|---|---|---|---|---|---|---|
-| tt | g | -503 | +0.2 | 121.6 | 1.57 | -603 | 351 |
-| tt | g = 0 | -86 | +0.1 | 25.0 | 0.50 | -99 | 36 |
-| ss_hot | g | -506 | +0.2 | 126.2 | 2.07 | -609 | 360 |
-| ss_hot | g = 0 | -90 | +0.1 | 30.0 | 0.58 | -106 | 43 |
-| ff_cold | g | -513 | +0.0 | 118.7 | 2.79 | -613 | 349 |
-| ff_cold | g = 0 | -95 | +0.1 | 22.2 | 0.46 | -106 | 32 |
-| ss_cold | g | -479 | +0.2 | 123.4 | 1.15 | -579 | 344 |
-| ss_cold | g = 0 | -62 | +0.1 | 27.5 | 0.44 | -77 | 39 |
+| tt | g | -330 | -0.0 | 95.9 | 3.30 | -416 | 318 |
+| tt | g = 0 | +88 | +0.1 | 1.0 | 0.44 | +88 | 1 |
+| ss_hot | g | -332 | +0.2 | 101.5 | 4.00 | -421 | 327 |
+| ss_hot | g = 0 | +84 | +0.1 | 6.9 | 0.49 | +80 | 10 |
+| ff_cold | g | -353 | +0.1 | 94.7 | 2.35 | -440 | 323 |
+| ff_cold | g = 0 | +67 | +0.1 | 0.7 | 0.41 | +67 | 1 |
+| ss_cold | g | -290 | +0.1 | 97.6 | 1.92 | -377 | 322 |
+| ss_cold | g = 0 | +126 | +0.1 | 1.5 | 0.39 | +125 | 2 |
 | ideal | g | -416 | -0.1 | 95.9 | 3.47 | -503 | 338 |
 | ideal | g = 0 | -0 | +0.0 | 0.0 | 0.04 | +0 | 0 |
 
-Source: the model with the parameters of each corner's block simulations (extracted integ1), and the ideal loop, records run of commit c8963ae, clean tree.
+Source: the model with the parameters of each corner's block simulations (extracted integ1), and the ideal loop, records run of commit ed1dad0 with uncommitted changes.
 
-The design review of the architecture (finding 9) gives a gain error of -490 ppm and an INL of 360 ppm for the ideal loop with g, and 40 ppm for g = 0, without stating the range of its sweep. The ideal loop here reads -416 ppm and 96 ppm over +/-0.8 V, and -503 ppm and 338 ppm over +/-0.9 V, so the review's figures match the wider range best. With the resonator the corners read -513 to -479 ppm of gain error and 119 to 126 ppm of INL over +/-0.8 V. With g = 0 they read -95 to -62 ppm and 22 to 30 ppm where the ideal loop is flat. The model adds finite OTA gain, the reference's droop, the chopper error and slewing to the ideal loop, and these sweeps do not separate them.
+The design review of the architecture (finding 9) gives a gain error of -490 ppm and an INL of 360 ppm for the ideal loop with g, and 40 ppm for g = 0, without stating the range of its sweep. The ideal loop here reads -416 ppm and 96 ppm over +/-0.8 V, and -503 ppm and 338 ppm over +/-0.9 V, so the review's figures match the wider range best. With the resonator the corners read -353 to -290 ppm of gain error and 95 to 101 ppm of INL over +/-0.8 V. With g = 0 they read +67 to +126 ppm and 1 to 7 ppm where the ideal loop is flat. The model adds finite OTA gain, the reference's droop, the chopper error and slewing to the ideal loop, and these sweeps do not separate them.
 
 ![DC transfer](dc_transfer.png)
 
@@ -103,12 +103,12 @@ The worst corner by peak SNDR (ss_hot) runs 524288 samples at -4 dBFS in bin 149
 
 | Phase | SNDR (dB) | SNR (dB) | THD (dBc) | H2 (dBc) | H3 (dBc) | H4 (dBc) | H5 (dBc) |
 |---|---|---|---|---|---|---|---|
-| 0 | 85.03 | 86.77 | -89.8 | -107.2 | -89.9 | -117.3 | -114.0 |
-| pi/3 | 85.07 | 86.94 | -89.6 | -110.6 | -89.7 | -111.0 | -117.1 |
+| 0 | 86.57 | 87.41 | -94.2 | -110.0 | -94.4 | -113.9 | -113.8 |
+| pi/3 | 86.13 | 87.28 | -92.5 | -112.3 | -92.7 | -109.6 | -111.2 |
 
-At phase 0 the largest harmonic is H3 at -89.9 dBc, and the harmonics together take 1.74 dB off the SNR.
+At phase 0 the largest harmonic is H3 at -94.4 dBc, and the harmonics together take 0.83 dB off the SNR.
 
-Source: the model with the parameters of the block simulations at ss_hot (extracted integ1), records run of commit c8963ae, clean tree.
+Source: the model with the parameters of the block simulations at ss_hot (extracted integ1), records run of commit ed1dad0 with uncommitted changes.
 
 ![Output spectrum at the worst corner](spectrum_worst.png)
 
@@ -118,49 +118,49 @@ Cs1 takes the input in ph1 and the reference in ph2, so each reference pin gives
 
 | Source resistance a pin | SNDR (dB), mean of 8 phases | Scatter (1 sigma) | H3 (dBc) |
 |---|---|---|---|
-| 0 (stiff) | 86.03 | 0.36 | -92.2 |
-| 10 ohm | 85.10 | 0.19 | -89.3 |
-| 50 ohm | 80.80 | 0.25 | -82.0 |
+| 0 (stiff) | 86.27 | 0.51 | -92.4 |
+| 10 ohm | 86.47 | 0.40 | -93.0 |
+| 50 ohm | 86.51 | 0.35 | -92.8 |
 
-Source: the model with the parameters of the block simulations at ss_hot (extracted integ1), records run of commit c8963ae, clean tree.
+Source: the model with the parameters of the block simulations at ss_hot (extracted integ1), records run of commit ed1dad0 with uncommitted changes.
 
 ## Noise estimate
 
-The input-referred noise from 10 Hz to 20 kHz is the root sum square of three terms that the model bench computes from the block simulations: kT/C of Cs1, OTA1's .noise folded by the chopper, and integ2's share through the first integrator. The specification's limit of 15 uVrms holds at 105 C. The rows at a corner's own temperature are given for information.
+The input-referred noise from 10 Hz to 20 kHz is the root sum square of three terms that the model_noise bench computes from the block simulations (doc/noise_estimate.md): ph1 kT/C of Cs1, the ph2 .noise across Cs1 of OTA1 and the switches with the chopper's 1/f part moved to fs/2, and integ2's share through the first integrator. The specification's limit of 15 uVrms holds at 105 C. The rows at a corner's own temperature come from the model bench and are given for information.
 
-| Corner | Temperature | kT/C (uV) | OTA1 (uV) | integ2 (uV) | Total (uVrms) | Margin (uV) |
+| Corner | Temperature | kT/C (uV) | OTA1 and ph2 switches (uV) | integ2 (uV) | Total (uVrms) | Margin (uV) |
 |---|---|---|---|---|---|---|
-| tt | 105 C | 9.03 | 7.81 | 1.10 | 11.99 | 3.01 |
-| tt | 27 C | 8.05 | 6.63 | 0.98 | 10.47 |  |
-| ss_hot | 105 C | 8.61 | 8.08 | 1.06 | 11.86 | 3.14 |
-| ff_cold | 105 C | 9.52 | 7.93 | 1.16 | 12.44 | 2.56 |
-| ff_cold | -40 C | 7.48 | 5.75 | 0.91 | 9.47 |  |
-| ss_cold | 105 C | 8.61 | 8.08 | 1.06 | 11.86 | 3.14 |
-| ss_cold | -40 C | 6.77 | 5.52 | 0.82 | 8.77 |  |
+| tt | 105 C | 6.39 | 8.68 | 1.34 | 10.86 | 4.14 |
+| tt | 27 C | 5.69 | 7.58 | 1.19 | 9.55 |  |
+| ss_hot | 105 C | 6.09 | 8.35 | 1.28 | 10.41 | 4.59 |
+| ff_cold | 105 C | 6.73 | 9.09 | 1.42 | 11.40 | 3.60 |
+| ff_cold | -40 C | 5.29 | 6.88 | 1.11 | 8.74 |  |
+| ss_cold | 105 C | 6.09 | 8.35 | 1.28 | 10.41 | 4.59 |
+| ss_cold | -40 C | 4.78 | 6.26 | 1.00 | 7.95 |  |
 
-The highest total at 105 C is 12.44 uVrms at ff_cold.
+The highest total at 105 C is 11.40 uVrms at ff_cold.
 
-Source: the noise estimate of the model bench from each corner's block simulations (extracted integ1), records run of commit c8963ae, clean tree.
+Source: the noise estimate of the model_noise bench from each corner's block simulations (extracted integ1), records run of commit ed1dad0 with uncommitted changes.
 
 ![Noise terms at 105 C](noise.png)
 
 ## Run time
 
-The records ran in at most 4 worker processes at once, one thread each, and each of their rows gives the CPU time of its worker. The model bench at a corner is two runs of `signoff sim` with one thread (own temperature and 105 C). Its row gives the wall time of the `make records` that made its parameters, which is close to its CPU time on an idle machine, and is missing where the parameters were made some other way.
+The records ran in at most 4 worker processes at once, one thread each, and each of their rows gives the CPU time of its worker. The model benches at a corner are one call of `signoff sim` with one thread (model at the corner's own temperature, model_noise at 105 C). Its row gives the wall time of the `make records` that made its parameters, which is close to its CPU time on an idle machine, and is missing where the parameters were made some other way.
 
 | Record | Minutes |
 |---|---|
-| Model bench, tt (wall) | 8.4 |
-| Model bench, ss_hot (wall) | 8.2 |
-| Model bench, ff_cold (wall) | 8.8 |
-| Model bench, ss_cold (wall) | 8.9 |
-| SNDR against level, tt | 0.1 |
+| Model bench, tt (wall) | 5.5 |
+| Model bench, ss_hot (wall) | 5.3 |
+| Model bench, ff_cold (wall) | 6.3 |
+| Model bench, ss_cold (wall) | 7.0 |
+| SNDR against level, tt | 0.2 |
 | SNDR near -4 dBFS at 8 phases, tt | 0.1 |
-| SNDR against level, ss_hot | 0.1 |
+| SNDR against level, ss_hot | 0.2 |
 | SNDR near -4 dBFS at 8 phases, ss_hot | 0.1 |
 | SNDR against level, ff_cold | 0.2 |
 | SNDR near -4 dBFS at 8 phases, ff_cold | 0.1 |
-| SNDR against level, ss_cold | 0.1 |
+| SNDR against level, ss_cold | 0.2 |
 | SNDR near -4 dBFS at 8 phases, ss_cold | 0.1 |
 | DC transfer, tt, g | 0.2 |
 | DC transfer, tt, g = 0 | 0.2 |
@@ -174,7 +174,7 @@ The records ran in at most 4 worker processes at once, one thread each, and each
 | DC transfer, ideal, g = 0 | 0.1 |
 | Long spectrum, ss_hot | 0.5 |
 | Reference source, ss_hot | 0.4 |
-| all records, CPU | 3.6 |
+| all records, CPU | 3.8 |
 
 ## Failures
 
