@@ -13,7 +13,7 @@ CLK --> [clkgen: ph1, ph1e, ph2, ph2e, input and output chopper phases, DAC sele
 
 ## Results
 
-The figures below come from one local run of `.ci/run` on a clean clone of commit 6efb236 (2026-12-23, empty HOME, 8-core AMD EPYC at 2.45 GHz, nothing else running), in which both configurations read `SIGNOFF PASS`. The commits after it change only the README, the datasheet and other documents, the layout picture, and the hand-run bias_op bench. Each row holds at every corner (tt, ss_hot, ff_cold, ss_cold) unless it names one, and the margin is taken at the worst corner. The source says how the figure was made: the model (`model/modulator.py`, with its parameters from block simulations at the same corner on integ1's extracted layout and the other blocks' schematics), the transistors with integ1 as its extracted layout (each run's cells.spice holds Magic's extraction of integ1, although signoff's own table for this configuration, whose kind is models, labels every row "schematic"), the schematic alone, or the logic. Where a figure scatters, the last column but one gives its 1 sigma.
+The figures below come from one local run of `.ci/run` on a clean clone of commit 6efb236 (2026-12-23, empty HOME, 8-core AMD EPYC at 2.45 GHz, nothing else running), in which both configurations read `SIGNOFF PASS`. The commits after it change only the README, the datasheet, the records and other documents, the pending list, the pictures, and the hand-run bias_op bench. Each row holds at every corner (tt, ss_hot, ff_cold, ss_cold) unless it names one, and the margin is taken at the worst corner. The source says how the figure was made: the model (`model/modulator.py`, with its parameters from block simulations at the same corner on integ1's extracted layout and the other blocks' schematics), the transistors with integ1 as its extracted layout (each run's cells.spice holds Magic's extraction of integ1, although signoff's own table for this configuration, whose kind is models, labels every row "schematic"), the schematic alone, or the logic. Where a figure scatters, the last column but one gives its 1 sigma.
 
 | Row | Limit | Worst figure | Where | Margin | Scatter | Source |
 |---|---|---|---|---|---|---|
