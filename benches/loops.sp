@@ -1,95 +1,8 @@
 gulchop loops: loop gains of OTA1, OTA2 and the VCMI regulator, integrating (ph2) and holding
 
-* supplies and bias current
-VAVDD avdd_source 0 {vdd}
-RAVDD avdd_source avdd 0.5
-IBIAS 0 ibias 10u
-RIBIAS ibias 0 10Meg
-CIBIAS ibias 0 1p
+.include ph2_hold.inc
 
-* phases held in ph2, chopper in its direct state
-VPH1 ph1_source 0 0
-VPH1B ph1b_source 0 {vdd}
-VPH2 ph2_source 0 {vdd}
-VPH2B ph2b_source 0 0
-RPH1 ph1_source ph1 100
-RPH1B ph1b_source ph1b 100
-RPH2 ph2_source ph2 100
-RPH2B ph2b_source ph2b 100
-VCA ca_source 0 {vdd}
-VCB cb_source 0 0
-RCA ca_source ca 100
-RCAB cb_source cab 100
-RCB cb_source cb 100
-RCBB ca_source cbb 100
-RCAO ca_source cao 100
-RCAOB cb_source caob 100
-RCBO cb_source cbo 100
-RCBOB ca_source cbob 100
-
-* input and reference sources, AC grounds for the sampling capacitors
-VREF ref_source 0 1.65
-RREF ref_source ref 100
-VREFP refp_source 0 2.15
-RREFP refp_source refp 10
-VREFN refn_source 0 1.15
-RREFN refn_source refn 10
-
-XBIAS avdd 0 ibias vbp vbpc vbn vbnc vcmi vcmo bias
-
-* OTA1 in integ1's chopper, Ci1 around it
-.subckt loops_integ1_core AVDD VSS SUMP SUMN CHINP CHINN OTAINP OTAINN OTAOUTP OTAOUTN X1P X1N
-+ VBP VBPC VBN VBNC VCMO PH1 PH1B PH2 PH2B CA CAB CB CBB CAO CAOB CBO CBOB REF
-XCHIAP SUMP CHINN CA CAB AVDD VSS integ1_tgate_chopin
-XCHIAN SUMN CHINP CA CAB AVDD VSS integ1_tgate_chopin
-XCHIBP SUMP CHINP CB CBB AVDD VSS integ1_tgate_chopin
-XCHIBN SUMN CHINN CB CBB AVDD VSS integ1_tgate_chopin
-XOTA AVDD VSS OTAINP OTAINN OTAOUTP OTAOUTN VBP VBPC VBN VBNC VCMO PH1 PH1B PH2 PH2B ota1
-XCHOAP OTAOUTP X1P CAO CAOB AVDD VSS integ1_tgate_chopout
-XCHOAN OTAOUTN X1N CAO CAOB AVDD VSS integ1_tgate_chopout
-XCHOBP OTAOUTP X1N CBO CBOB AVDD VSS integ1_tgate_chopout
-XCHOBN OTAOUTN X1P CBO CBOB AVDD VSS integ1_tgate_chopout
-XCI1P SUMP X1P loops_ci1_side
-XCI1N SUMN X1N loops_ci1_side
-* integ2's Cs2 input gates, open in both configurations
-XCS2INP X1P REF PH1 PH1B AVDD VSS integ2_tgate
-XCS2INN X1N REF PH1 PH1B AVDD VSS integ2_tgate
-* integ1's wire estimates
-CWSUMP SUMP VSS 10f
-CWSUMN SUMN VSS 10f
-CWOTAINP OTAINP VSS 5f
-CWOTAINN OTAINN VSS 5f
-CWOTAOUTP OTAOUTP VSS 10f
-CWOTAOUTN OTAOUTN VSS 10f
-CWX1P X1P VSS 20f
-CWX1N X1N VSS 20f
-.ends loops_integ1_core
-
-.subckt loops_ci1_side SUM X
-XU1 SUM X integ1_unit
-XU2 SUM X integ1_unit
-XU3 SUM X integ1_unit
-XU4 SUM X integ1_unit
-XU5 SUM X integ1_unit
-XU6 SUM X integ1_unit
-XU7 SUM X integ1_unit
-XU8 SUM X integ1_unit
-XU9 SUM X integ1_unit
-XU10 SUM X integ1_unit
-XU11 SUM X integ1_unit
-XU12 SUM X integ1_unit
-XU13 SUM X integ1_unit
-XU14 SUM X integ1_unit
-XU15 SUM X integ1_unit
-XU16 SUM X integ1_unit
-.ends loops_ci1_side
-
-.subckt loops_cs1_side RIGHT LEFT
-XU1 RIGHT LEFT integ1_unit
-XU2 RIGHT LEFT integ1_unit
-XU3 RIGHT LEFT integ1_unit
-XU4 RIGHT LEFT integ1_unit
-.ends loops_cs1_side
+.include integ1_core.inc
 
 * OTA2 with Ci2 around it and x2's loads, the comparator and integ1's Cg gates
 .subckt loops_integ2_core AVDD VSS SUMP SUMN OTAINP OTAINN X2P X2N
@@ -119,14 +32,14 @@ CWX2N X2N VSS 15f
 
 * OTA1 integrating: ph2 gates as in integ1, Cs1 to REFP and REFN, Cg plates shorted
 XI1 avdd 0 sum1p sum1n chin1p chin1n in1p in1n out1p out1n x1p x1n vbp vbpc vbn vbnc vcmo
-+ ph1 ph1b ph2 ph2b ca cab cb cbb cao caob cbo cbob ref loops_integ1_core
++ ph1 ph1b ph2 ph2b ca cab cb cbb cao caob cbo cbob ref bench_integ1_core
 * integ1's summing-node switch width
 XMSUMP right1p ph2 sum1p 0 sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
 XMSUMN right1n ph2 sum1n 0 sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
 XMCMP right1p ph1 vcmi 0 sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
 XMCMN right1n ph1 vcmi 0 sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
-XCS1P right1p left1p loops_cs1_side
-XCS1N right1n left1n loops_cs1_side
+XCS1P right1p left1p bench_cs1_side
+XCS1N right1n left1n bench_cs1_side
 XSINP left1p ref ph1 ph1b avdd 0 integ1_tgate_plate
 XSINN left1n ref ph1 ph1b avdd 0 integ1_tgate_plate
 XSDACPP left1p refp ph2 ph2b avdd 0 integ1_tgate_plate
@@ -148,7 +61,7 @@ ECS1 cs1_across 0 vol='v(right1p)-v(left1p)-v(right1n)+v(left1n)'
 * OTA1 holding, in the gap between the phases: Ci1 alone, every sampling switch open. In ph1
 * integ2's Cs2 also loads x1, so the gap is the harder of the two holding states.
 XH1 avdd 0 hsum1p hsum1n hchin1p hchin1n hin1p hin1n hout1p hout1n hx1p hx1n vbp vbpc vbn vbnc vcmo
-+ ph1 ph1b ph1 ph1b ca cab cb cbb cao caob cbo cbob ref loops_integ1_core
++ ph1 ph1b ph1 ph1b ca cab cb cbb cao caob cbo cbob ref bench_integ1_core
 XHMSUMP vcmi ph1 hsum1p 0 sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
 XHMSUMN vcmi ph1 hsum1n 0 sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
 
