@@ -13,7 +13,7 @@ CLK --> [clkgen: ph1, ph1e, ph2, ph2e, input and output chopper phases, DAC sele
 
 ## Results
 
-The figures below come from one local run of `.ci/run` on a clean clone of commit 6efb236 (2026-12-23, empty HOME, 8-core AMD EPYC at 2.45 GHz, nothing else running), in which both configurations read `SIGNOFF PASS`. The commits after it change only the README, the datasheet, the records and other documents, the pending list, the pictures, and the hand-run bias_op bench. Each row holds at every corner (tt, ss_hot, ff_cold, ss_cold) unless it names one, and the margin is taken at the worst corner. The source says how the figure was made: the model (`model/modulator.py`, with its parameters from block simulations at the same corner on integ1's extracted layout and the other blocks' schematics), the transistors with integ1 as its extracted layout (each run's cells.spice holds Magic's extraction of integ1, although signoff's own table for this configuration, whose kind is models, labels every row "schematic"), the schematic alone, or the logic. Where a figure scatters, the last column but one gives its 1 sigma.
+The figures below come from one local run of `.ci/run` on a clean clone of commit 6efb236 (2026-12-23, empty HOME, 8-core AMD EPYC at 2.45 GHz, nothing else running), in which both configurations read `SIGNOFF PASS`. A second clean-clone run of commit 6044405, which moves the parts that loops and ota1_noise shared into two include files (benches/ph2_hold.inc, benches/integ1_core.inc), gave exactly the same figures and also read `SIGNOFF PASS` on both configurations. The other commits after 6efb236 change only documents, the pending list, the pictures and the hand-run bias_op bench. Each row holds at every corner (tt, ss_hot, ff_cold, ss_cold) unless it names one, and the margin is taken at the worst corner. The source says how the figure was made: the model (`model/modulator.py`, with its parameters from block simulations at the same corner on integ1's extracted layout and the other blocks' schematics), the transistors with integ1 as its extracted layout (each run's cells.spice holds Magic's extraction of integ1, although signoff's own table for this configuration, whose kind is models, labels every row "schematic"), the schematic alone, or the logic. Where a figure scatters, the last column but one gives its 1 sigma.
 
 | Row | Limit | Worst figure | Where | Margin | Scatter | Source |
 |---|---|---|---|---|---|---|
@@ -136,7 +136,7 @@ The modulator benches drive the inputs through 100 ohm and 1 nF, the reference t
 
 ## Run time
 
-The last full run of `.ci/run` was on a clean clone of commit 6efb236, with an empty HOME, on this 8-core AMD EPYC at 2.45 GHz with no other load, 2026-12-23. It took 49.1 minutes of wall time and 364.5 CPU minutes in all (user and system time of every process it started, read with `/usr/bin/time -v`), and `make test` took 48 of those minutes. The aims are at most 30 minutes on 8 cores, at most 75 minutes on an 8-core machine at 2.0 GHz (about 40 minutes on this one), and at most 160 CPU minutes. This run misses all three, and the pending row simulation_time carries the miss. An earlier clean-clone run of commit 39a426b took 108.0 minutes and 688.6 CPU minutes on an 8-core AMD EPYC at 2.0 GHz, 1.8 times the 61.5 and 379.3 of commit 3beb2ef on this machine, so the present run would take about 88 minutes there, inside CI's 120-minute limit but over its 75-minute aim. A 2-core machine would need about 180 minutes, over the limit.
+The last full run of `.ci/run` was on a clean clone of commit 6efb236, with an empty HOME, on this 8-core AMD EPYC at 2.45 GHz with no other load, 2026-12-23. It took 49.1 minutes of wall time and 364.5 CPU minutes in all (user and system time of every process it started, read with `/usr/bin/time -v`), and `make test` took 48 of those minutes. The last full run, of commit 6044405 on the same machine and in the same way (`CI=true`, empty HOME, clean clone), took 52.1 minutes and 385.4 CPU minutes, with the same figures; the two runs bracket the scatter of the machine. The aims are at most 30 minutes on 8 cores, at most 75 minutes on an 8-core machine at 2.0 GHz (about 40 minutes on this one), and at most 160 CPU minutes. This run misses all three, and the pending row simulation_time carries the miss. An earlier clean-clone run of commit 39a426b took 108.0 minutes and 688.6 CPU minutes on an 8-core AMD EPYC at 2.0 GHz, 1.8 times the 61.5 and 379.3 of commit 3beb2ef on this machine, so the present runs would take about 88 to 94 minutes there, inside CI's 120-minute limit but over its 75-minute aim. A 2-core machine would need about 180 to 190 minutes, over the limit.
 
 Where the time goes in the run of 6efb236, in wall minutes of each run read from its files. Eight runs shared the eight cores for most of the run, and both configurations ran side by side.
 
