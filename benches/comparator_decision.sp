@@ -69,7 +69,10 @@ while side < 2
     alterparam in4 = $&trial
     alterparam in5 = $&trial
     reset
-    tran 0.2n $&tstop
+    * a trial reads only which way the latch went, so its steps may grow to 2 ns between edges
+    * (without a largest step ngspice takes the 0.2 ns print step as one); the delay run below
+    * keeps 0.2 ns
+    tran 0.2n $&tstop 0 2n
     meas tran qtrial find v(Q) at=$&tread
     let vhalf = v(AVDD_SRC)[0]/2
     if qtrial > vhalf

@@ -206,9 +206,10 @@ def simulate(folder, header=None, netlist=None, temperature=None):
     folder = Path(folder)
     found = simulate_noise(folder, header, netlist, temperature)
 
-    # the step's x1 from ph2 rising to the hold read, and the chopper error
+    # the step's x1 from ph2 rising to the hold read, and the chopper error; the control block runs
+    # the deck's .tran and quits, since ngspice -b would otherwise run it a second time
     step = ".control\nrun\nlet x1 = v(X1P)-v(X1N)\nlinearize x1\nset wr_singlescale\n" \
-           "wrdata settle_step.dat x1\n.endc"
+           "wrdata settle_step.dat x1\nquit\n.endc"
     settle, settle_folder = run_deck(BENCHES / "settle.sp", folder, "settle", header, netlist, step)
     _check("settle", settle, ("error_uv", "chop_leak", "chop_alternating"))
     step_data = _table(settle_folder / "settle_step.dat")
