@@ -179,14 +179,18 @@ def draw_rppd(cell, nets, x, y, up, down):
 
 def row(y, parts, tie, well=False):
     """One row of devices with ties every TAP_EVERY um; returns the top of its band."""
+    # ties as tall as the row's tallest finger, so that no part of a device lies further than
+    # TAP_EVERY from one
+    fingers = [float(p["w"][:-1]) / int(p["ng"]) for pcell, p, _ in parts if pcell in ("nmosHV", "pmosHV")]
+    tap = ("ntap1" if well else "ptap1", dict(w="1u", l=f"{max([1.0, *fingers]):g}u"), tie)
     items, since = [], TAP_EVERY
     for part in parts:
         if since >= TAP_EVERY:
-            items.append(("ntap1" if well else "ptap1", dict(w="1u", l="1u"), tie))
+            items.append(tap)
             since = 0
         items.append(part)
         since += variant(part[0], **part[1]).dbbox().width() + GAP
-    items.append(("ntap1" if well else "ptap1", dict(w="1u", l="1u"), tie))
+    items.append(tap)
 
     gates = Bus([nets[1] for pcell, _, nets in items if pcell != items[0][0]])
     base = y + gates.depth() + 1.0
@@ -395,12 +399,14 @@ REFRESH_N = [("VCMO", "PH1", "SHARE2_TOPP"), ("OTAOUTP", "PH2", "SHARE2_TOPP"), 
 REFRESH_P = [(a, COMPLEMENT[gate], b) for a, gate, b in REFRESH_N if "TOP" in b]
 
 # switch rows run from the plate switches to the chopper, which stands next to the risers
+# Switches are drawn with as few fingers as their row allows: each finger is a device of its own
+# in the extraction, and every bench that holds integ1 pays for each (see the simulation-time note).
 SWITCHES_N = (tgates("n", 6, 0.45, 1, PLATE) + tgates("n", 0.6, 0.45, 1, SMALL)
               + [mos("n", 1.2, 0.45, 1, "VCMI", "PH1E", "RIGHTP"), mos("n", 3.6, 0.45, 1, "SUMP", "PH2E", "RIGHTP"),
                  mos("n", 3.6, 0.45, 1, "SUMN", "PH2E", "RIGHTN"), mos("n", 1.2, 0.45, 1, "VCMI", "PH1E", "RIGHTN")]
-              + tgates("n", 1.5, 0.45, 1, CHOPIN) + tgates("n", 8, 0.45, 2, CHOPOUT))
-SWITCHES_P = (tgates("p", 18, 0.45, 2, complement(PLATE)) + tgates("p", 1.2, 0.45, 1, complement(SMALL))
-              + tgates("p", 1.5, 0.45, 1, complement(CHOPIN)) + tgates("p", 24, 0.45, 4, complement(CHOPOUT)))
+              + tgates("n", 1.5, 0.45, 1, CHOPIN) + tgates("n", 8, 0.45, 1, CHOPOUT))
+SWITCHES_P = (tgates("p", 18, 0.45, 1, complement(PLATE)) + tgates("p", 1.2, 0.45, 1, complement(SMALL))
+              + tgates("p", 1.5, 0.45, 1, complement(CHOPIN)) + tgates("p", 24, 0.45, 2, complement(CHOPOUT)))
 
 # input pair as ABBA ABBA in four parts a side, between shorted dummies
 PAIR_A = mos("p", 40, 0.5, 2, "TAIL", "OTAINP", "FOLDN")
@@ -422,9 +428,9 @@ SOURCE_DEGENERATION_P = ("rppd", dict(w="1u", l="14.2u"), ("AVDD", "SRCDEGP"))
 SOURCE_DEGENERATION_N = ("rppd", dict(w="1u", l="14.2u"), ("AVDD", "SRCDEGN"))
 TAIL_DEGENERATION = ("rppd", dict(w="2u", l="14.2u"), ("AVDD", "DEGTAIL"))
 OTA_P = tgates("p", 2, 0.45, 1, REFRESH_P) + [
-    mos("p", 40, 0.5, 2, "UPP", "VBPC", "OTAOUTP"), mos("p", 40, 1, 2, "SRCDEGP", "VBP", "UPP"),
-    mos("p", 80, 1, 4, "DEGTAIL", "VBP", "TAIL"),
-    mos("p", 40, 1, 2, "SRCDEGN", "VBP", "UPN"), mos("p", 40, 0.5, 2, "UPN", "VBPC", "OTAOUTN"),
+    mos("p", 40, 0.5, 2, "UPP", "VBPC", "OTAOUTP"), mos("p", 40, 1, 1, "SRCDEGP", "VBP", "UPP"),
+    mos("p", 80, 1, 2, "DEGTAIL", "VBP", "TAIL"),
+    mos("p", 40, 1, 1, "SRCDEGN", "VBP", "UPN"), mos("p", 40, 0.5, 2, "UPN", "VBPC", "OTAOUTN"),
     mos("p", 10, 1, 1, "REFDEG1", "VBP", "REFMID"), mos("p", 10, 0.5, 1, "CMREF", "VBPC", "REFMID")]
 OTA_N = tgates("n", 1, 0.45, 1, REFRESH_N) + [
     LEAD_P, SOURCE_DEGENERATION_P, SINK_DEGENERATION_P, mos("n", 40, 1, 2, "FOLDP", "VBNC", "OTAOUTP"),

@@ -3,8 +3,9 @@
 * transmission gate on a sampling capacitor's left plate
 .subckt integ1_tgate_plate A B EN ENB AVDD VSS
 * roughly 0.5 kohm from 1.15 to 2.15 V, because this resistance adds to the ph2 settling
+* one finger each, as drawn: every finger is a device of its own in the extraction
 XMN A EN B VSS sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMP A ENB B AVDD sg13_hv_pmos w=18u l=0.45u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
+XMP A ENB B AVDD sg13_hv_pmos w=18u l=0.45u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
 .ends integ1_tgate_plate
 
 * transmission gate between a summing node and an OTA input
@@ -20,8 +21,9 @@ XMP A ENB B AVDD sg13_hv_pmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=
 * transmission gate between an OTA output and an integrator output
 .subckt integ1_tgate_chopout A B EN ENB AVDD VSS
 * wide, so that over the 0.9 to 2.4 V output range it stays small against the OTA's output time constant
-XMN A EN B VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMP A ENB B AVDD sg13_hv_pmos w=24u l=0.45u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+* the pMOS in two fingers with the integrator output outside, the nMOS in one
+XMN A EN B VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP A ENB B AVDD sg13_hv_pmos w=24u l=0.45u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 .ends integ1_tgate_chopout
 
 * transmission gate on a Cg left plate

@@ -3,7 +3,7 @@
 .subckt ota1 AVDD VSS INP INN OUTP OUTN VBP VBPC VBN VBNC VCMO PH1 PH1B PH2 PH2B
 
 * tail, 16 times the 10 uA bias diode, with its degeneration
-XMTAIL TAIL VBP DEGTAIL AVDD sg13_hv_pmos w=80u l=1u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u
+XMTAIL TAIL VBP DEGTAIL AVDD sg13_hv_pmos w=80u l=1u ng=2 as=27.2p ad=15.2p ps=161.36u pd=80.76u
 XRDEGTAIL AVDD DEGTAIL VSS rppd w=2u l=14.2u
 
 * input pair, wide and short for gm/Id near 12 at 80 uA
@@ -40,9 +40,10 @@ XMCASNN OUTN VBNC FOLDN VSS sg13_hv_nmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.
 XMCASPP OUTP VBPC UPP AVDD sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 XMCASPN OUTN VBPC UPN AVDD sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 
-* pMOS sources, 80 uA, same density as the tail, over 3.8 kohm for the same reason
-XMSRCP UPP VBP SRCDEGP AVDD sg13_hv_pmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-XMSRCN UPN VBP SRCDEGN AVDD sg13_hv_pmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+* pMOS sources, 80 uA, same density as the tail, over 3.8 kohm for the same reason; one finger
+* each, since their drains sit at the cascodes' low-impedance sources
+XMSRCP UPP VBP SRCDEGP AVDD sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XMSRCN UPN VBP SRCDEGN AVDD sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XRSRCDEGP AVDD SRCDEGP VSS rppd w=1u l=14.2u
 XRSRCDEGN AVDD SRCDEGN VSS rppd w=1u l=14.2u
 
