@@ -1,6 +1,10 @@
 offset: integ1 alone, inputs shorted, REFP = REFN, x1 drift over 256 cycles
 
-.options reltol=1e-4
+* trapezoidal steps at reltol=1e-4: over the 256 cycles six mismatch samples read within 0.35 uV
+* of gear at the same tolerance, and the two run with gear at 3e-5 within 0.13 uV of it (gear at
+* 1e-4: 0.22 uV), in about 15 % less time than gear (the simulation-time note, trapezoidal steps
+* in the offset bench)
+.options reltol=1e-4 method=trap
 .param tper=195.3125n half={tper/2}
 
 * supplies

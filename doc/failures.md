@@ -80,6 +80,8 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 
 **First DRC errors.** Thick-oxide regions of neighbouring devices stood 0.8 um apart against 0.86 um (TGO.e), single-finger gate contacts broke M1.d and V1.c1, and the 2.015 um Cg units put metal off the grid. Each row now has one thick-oxide region, the gate Metal1 bar is 0.4 um, and the Cg centres are rounded to 10 nm.
 
+**Ties too short for single fingers.** With the switches and OTA1's sources and tail drawn in fewer, taller fingers (40 um in the OTA's pMOS row), the 1 um well ties at the foot of each row left the top of those fingers more than 20 um from a tie, and DRC failed LU.a in three places. The ties now stand as tall as their row's tallest finger.
+
 ## Whole modulator
 
 **Timestep too small at the start of a phase.** At ngspice's default reltol of 1e-3 the whole modulator stopped with "timestep too small" 6.6 ns after the first clock edge, whatever the supply impedance, gmin, rshunt or iteration limit. With gear at reltol=1e-4 it runs through. All benches now set reltol=1e-4. The stops named whichever node had a stiff source (avdd behind 0.5 ohm, then refp, vinp or dvdd once AVDD was made stiff), and they came back with the same cause when the model capacitors or the bench's decoupling were taken out, so those were not the cause. With the present clock generator every stop fell at the start of a phase, as its slow gap node released the next phase. The modulator benches now feed AVDD straight from its source.
@@ -115,3 +117,7 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 **Operating point through the transient fallback.** settle and offset started from an operating point that ngspice found only after gmin and source stepping had failed, so nodes without a DC path (the summing nodes, the CMFB sense nodes) started wherever the fallback left them. Both benches, and offset_frozen, now ramp their supplies, inputs and phases from zero over 1 us and start the clock at 1.5 us, and the operating point at zero converges at once.
 
 **DC gain sweep on a second solution.** With the noise probes added to loops, the DC gain sweep at ss_hot started at -0.5 V on a second solution of the bench's DC loops, with OTA1's input 0.25 V off for the first five points, and the gain read there divided by zero. The sweep now runs out from the balanced point in two halves, so each half starts where the loops hold, and the minimum gain is taken over both.
+
+**Settle read through gear's damping.** The settle bench took gear steps of at most 1 ns and read 177.0 uV at ss_hot. Smaller steps moved it to 182.5 uV at 0.5 ns and 183.7 uV at 0.25 ns, while a tighter reltol and breakpoints at the two reads did not move it, so the figure was 4 % low from the damping of gear's steps, not from the Newton tolerance or the interpolation. An earlier comparison of largest steps (under "Maximum step equal to the output step") had looked only at whether figures moved by more than 1 uV, and had not tried steps below 1 ns. The bench now takes trapezoidal steps of at most 1 ns, which read 182.8 uV on the same netlist, within 1.3 uV of the 0.5 ns figure of both methods (`doc/simulation_time.md`).
+
+**Settle block run twice.** The model's block simulations appended a control block with `run` to the settle deck, which holds a .tran line, and ngspice -b then ran the transient a second time after the control block: every blocks/settle/run.log held two analyses, and the block took 166 s at ss_hot for 84 s of work. The control block now ends with `quit`, and the figures and the step file are the same.

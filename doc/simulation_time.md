@@ -1,6 +1,6 @@
-# Simulation time of the whole modulator
+# Simulation time
 
-The modulator benches run the whole modulator for 58 us, a 1 us supply ramp followed by 32 cycles of settling and 256 counted cycles. This note records what was tried to shorten that run. All runs are on the schematic, local runs of 2026-12-22, on one snapshot of the netlist taken before the first integrator was drawn, with ngspice-45 and one thread a run. The input is u = 0.5 except in the modulator_minus rows (u = -0.8). The machine ran eight to ten ngspice runs on its 8 cores throughout, so CPU minutes carry about 15 % of scatter, and the Newton iteration counts are the steadier measure.
+The modulator benches run the whole modulator for 58 us, a 1 us supply ramp followed by 32 cycles of settling and 256 counted cycles. This note records what was tried to shorten that run, and, from the section on where an extracted bench spends its time on, what was tried for the benches that hold the extracted integ1. The runs up to the section on the extracted integ1 are on the schematic, local runs of 2026-12-22, on one snapshot of the netlist taken before the first integrator was drawn, with ngspice-45 and one thread a run. The input is u = 0.5 except in the modulator_minus rows (u = -0.8). The machine ran eight to ten ngspice runs on its 8 cores throughout, so CPU minutes carry about 15 % of scatter, and the Newton iteration counts are the steadier measure.
 
 ## Where the time goes
 
@@ -112,4 +112,73 @@ The offset bench reads a drift of a few hundred microvolts between x1P and x1N o
 | trap 3e-4 | not finished | | over 540 | |
 | gear 1e-4 with KLU | not finished | | over 850 | |
 
-At 5e-4 the mismatch sample moved by 5 uV while 1e-3 stayed within 0.4 uV, so the error of the looser settings is not steady enough to trust over 20 samples, and the bench keeps gear at 1e-4. The same sample over the full 256 cycles reads 27.13 uV. Trapezoidal steps and KLU were stopped after the times shown, over four and over seven times the reference's, and were not looked into further.
+At 5e-4 the mismatch sample moved by 5 uV while 1e-3 stayed within 0.4 uV, so the error of the looser settings is not steady enough to trust over 20 samples, and the bench keeps gear at 1e-4. (It has since moved to trapezoidal steps at the same tolerance; see the last section.) The same sample over the full 256 cycles reads 27.13 uV. Trapezoidal steps and KLU were stopped after the times shown, over four and over seven times the reference's, and were not looked into further.
+
+## Where an extracted bench spends its time
+
+The runs of this section are short offset runs, 48 cycles from the supply ramp, on copies of one deck written by `signoff sim` at tt (nominal, extraction of the layout before the finger change below, 147 MOS devices and 1,606 parasitic capacitors, 1,449 of them between two signal nets). Each copy changes one thing in the netlist or the options; they are studies of where the time goes, and no bench uses a changed netlist. Local runs of 2026-12-23, five to eight runs sharing the 8 cores.
+
+| Copy | CPU s | Time points |
+|---|---|---|
+| as extracted | 82.5 | 18,144 |
+| every group of parallel fingers merged into one device (147 to 91 MOS) | 65.7 | 18,964 |
+| no parasitic capacitors | 56.3 | 14,879 |
+| both | 42.6 | 16,506 |
+| capacitors under 1 fF left out (289 kept) | 67.8 | 18,155 |
+| every net-to-net capacitor moved to VSS on both nets | 59.9 | 17,408 |
+| only the capacitors between two clock nets moved to VSS | 76.2 | 18,077 |
+| the fingers that the layout may merge without touching a folding node or a cascode merged (147 to 110) | 71.5 | |
+| KLU | over 180, stopped | |
+| gear with maxord 3 or 4 | 88.9 and 86.2, against 90.6 in the same batch | 18,213, the same points |
+
+The cost of a time point follows the coupling between nets more than the number of capacitors: moving every net-to-net capacitor to VSS saves as much as leaving all of them out, because what costs is the fill of the sparse matrix that couples nets. Magic couples every pair of nets within its 8 um side halo, and the riser bus and the gate buses bring most nets that near. Grounded Metal4 strips over the Metal3 tracks where they cross the risers, with the risers moved to Metal5, were tried on a copy of the layout script: narrow strips left the count of net-to-net capacitors at 1,446 (each now 1 to 3 aF instead of about 25 aF), and strips a full track pitch wide left 1,177, so the layout was not changed that way. The devices are the other lever, and the layout now draws the switches and OTA1's sources and tail with fewer fingers (119 extracted MOS devices); the offset deck of the new extraction took 74.9 s in the same kind of run.
+
+## Largest step of the comparator's bisection
+
+A bisection trial of comparator_decision reads only which way the latch went, 0.9 periods after the trial's strobe. Without a largest step ngspice takes the 0.2 ns print step as one. Four mismatch samples at tt (the deck that signoff wrote for samples 1 to 4, local runs of 2026-12-23):
+
+| Largest step of the trials | Offset of samples 1 to 4, mV | Hysteresis, mV | CPU s a sample |
+|---|---|---|---|
+| 0.2 ns (before) | -0.634766, 1.33301, 3.02246, -3.04688 | 0.0244141 | 74 to 75 |
+| 1 ns | -0.629883, 1.33301 (samples 1 and 2) | 0.0244141 | 41 |
+| 2 ns (chosen) | -0.634766, 1.33301, 3.02246, -3.04688 | 0.0244141 | 38 to 44 |
+| 5 ns | -0.632324, 1.33301, 3.02002, -3.04688 | 0.0146 to 0.0195 | 37 to 42 |
+
+The delay run that follows the bisection keeps its 0.2 ns steps.
+
+## Largest step of the settle bench
+
+The settle row reads the residual 80 ns into the step's ph2 at the uV level, where gear damps what it steps over. The deck is the model's settle block at ss_hot from `make records` of ed1dad0 (the layout before the finger change), run alone:
+
+| Setting | Largest step | error_uv | chop_leak | chop_alternating | CPU s |
+|---|---|---|---|---|---|
+| gear 1e-4 | 5 ns | 56.7 | -3.98e-5 | 8.71e-6 | 63 |
+| gear 1e-4 | 2 ns | 151.4 | -4.17e-5 | 8.83e-6 | 68 |
+| gear 1e-4 (before) | 1 ns | 177.0 | -4.21e-5 | 8.87e-6 | 84 |
+| gear 1e-4 | 0.5 ns | 182.5 | -4.22e-5 | 8.88e-6 | 100 |
+| gear 1e-4 | 0.25 ns | 183.7 | -4.22e-5 | 8.85e-6 | 153 |
+| gear 3e-5 | 1 ns | 176.7 | -4.20e-5 | 8.85e-6 | 107 |
+| gear 1e-5 | 1 ns | 176.4 | -4.20e-5 | 8.85e-6 | 129 |
+| gear 1e-4, breakpoints at both reads | 1 ns | 176.8 | -4.21e-5 | 8.78e-6 | 75 |
+| trap 1e-4 | 2 ns | 178.5 | -4.19e-5 | 8.86e-6 | 56 |
+| trap 1e-4 (chosen) | 1 ns | 182.8 | -4.20e-5 | 8.82e-6 | 68 |
+| trap 1e-4 | 0.5 ns | 183.7 | -4.21e-5 | 8.95e-6 | 90 |
+
+A tighter reltol does not move gear's figure and breakpoints at the two reads do not either, so the error lies in the steps themselves, not in the Newton tolerance or the interpolation of the reads. Gear converges on about 184 uV as its largest step shrinks, and read 7 uV (4 %) low at the 1 ns it used. Trapezoidal steps at 1 ns read 182.8 uV, 1.3 uV under the 0.5 ns figure of both methods, in less time. The bench now uses them; the chopper figures move by under 2 %.
+
+The same deck, run from the model's block simulations, ran its transient twice: the appended control block ran the deck's .tran and ngspice -b then ran it again. It now quits after writing the step, and the same deck gives the same figures and step file in 84 s against 166 s.
+
+## Trapezoidal steps in the offset bench
+
+The offset bench on the present extraction (119 MOS devices), the decks that `signoff sim` wrote for mismatch samples 1 to 6 at tt, over the full 272 cycles. Local runs of 2026-12-23 with fourteen runs sharing the 8 cores, so the CPU times are long against an idle machine and compare only with each other.
+
+| Sample | gear 3e-5 | gear 1e-4 (before) | trap 1e-4 (chosen) | CPU s, gear 1e-4 | CPU s, trap 1e-4 |
+|---|---|---|---|---|---|
+| 1 | -52.156 uV (783 s) | -51.969 | -52.188 | 656 | 571 |
+| 2 | +18.766 uV (807 s) | +18.547 | +18.891 | 642 | 561 |
+| 3 | | -6.484 | -6.219 | 645 | 543 |
+| 4 | | -34.125 | -34.313 | 640 | 542 |
+| 5 | | +12.328 | +12.047 | 647 | 562 |
+| 6 | | -42.453 | -42.484 | 662 | 581 |
+
+Trapezoidal steps at reltol=1e-4 stay within 0.35 uV of gear at the same tolerance, and on the two samples run with gear at 3e-5 they lie nearer to it (0.03 and 0.13 uV) than gear at 1e-4 does (0.19 and 0.22 uV). They take 12 to 16 % less time in this batch, and 22 % less in an idle 48-cycle run of the nominal deck (58.7 s against 74.9 s, the same -19.0 uV). The bench now uses them. The earlier trial of trapezoidal steps at 3e-4, which had not finished 32 cycles in 540 s, was on an earlier extraction and a looser tolerance, and was not repeated.
