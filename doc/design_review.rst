@@ -27,8 +27,9 @@ First review
      - serious
      - Cs1 = 2 pF, Ci1 = 8 pF, Cg scaled with them, tail 160 uA. Slewing is budgeted as
        (Ci1 + CL) times the output change over half the tail, about 64 ns in all.
-     - settle row at every corner (bench settle): 153.8 uV at ss_hot, at most 5.3 uV elsewhere,
-       in the local CI run of commit 6c5d5ef on the extracted integ1
+     - settle row at every corner (bench settle): 179.4 uV at ss_hot, at most 9.9 uV elsewhere,
+       in the local CI run of commit 3b170ab on the extracted integ1, with the bench's steps of
+       finding 25
    * - 2
      - A noise figure read from the model's bitstream would contain quantization noise.
      - 8.8 uVrms of thermal noise added to the ideal loop reads 17.3 uVrms in band with shorted
@@ -275,8 +276,8 @@ Findings 17 to 24 came from it, and the runs named below are local runs of 2026-
        with its standard error printed. A dummy pair Cd samples the crossed input and takes the
        reference with Cs1, so each reference pin gives the same charge whatever the input and the
        bit. OTA1's fixed sinks, sources and tail are degenerated.
-     - model bench at every corner in the local CI run of commit 6efb236: 86.70 +/- 0.08 dB at
-       ss_hot, 87.06 to 87.16 dB elsewhere; reference_charge bench: the spread of REFP's charge
+     - model bench at every corner in the local CI run of commit 3b170ab: 86.73 +/- 0.08 dB at
+       ss_hot, 86.81 to 87.29 dB elsewhere; reference_charge bench: the spread of REFP's charge
        over three input and bit cases from 1.062 to 0.0025 pC (extracted, tt)
    * - 19
      - The OTA1 noise term was not the noise sampled on Cs1.
@@ -286,7 +287,7 @@ Findings 17 to 24 came from it, and the runs named below are local runs of 2026-
      - moderate
      - .noise of the differential voltage across Cs1 in ph2 with the real switches, integrated
        to 10 GHz, with ph1 kT/C alone beside it (``doc/noise_estimate.md``).
-     - model_noise at every corner: 10.41 to 11.40 uVrms at 105 C in the CI run of 6efb236; the
+     - model_noise at every corner: 10.41 to 11.40 uVrms at 105 C in the CI run of 3b170ab; the
        old and new terms of the same circuit side by side in ``doc/noise_estimate.md``
    * - 20
      - The offset row is judged at 3.3 V and 27 C only.
@@ -296,7 +297,7 @@ Findings 17 to 24 came from it, and the runs named below are local runs of 2026-
      - The 20 samples at ff_cold and at ff, 3.6 V and 105 C, and a front end whose charge does not
        follow the supply where they miss.
      - not run on the present design (pending: offset_worst_supply); at tt the 20 samples read
-       -101.7 to +63.8 uV in the CI run of 6efb236
+       -92.6 to +81.8 uV in the CI run of 3b170ab
    * - 21
      - Conditions that no corner or crossing runs, among them the bias current's tolerance.
      - settle at ss_hot with IBIAS at 9 uA read 315.7 uV against 200 uV. No run has AVDD 3.6 V at
@@ -305,25 +306,29 @@ Findings 17 to 24 came from it, and the runs named below are local runs of 2026-
      - serious
      - The crossings, an IBIAS tolerance held by settle and the model, and the output chopper's
        non-overlap in clkgen_phases.
-     - not run yet (pending: bias_tolerance); settle reads 177.0 uV at ss_hot at 10 uA in the CI
-       run of 6efb236
+     - not run yet (pending: bias_tolerance); settle reads 179.4 uV at ss_hot at 10 uA in the CI
+       run of 3b170ab
    * - 22
      - The noise row and its fault reran the whole model bench.
      - The model bench ran eight times a CI and the noise fault four times more, about 40 CPU
        minutes for the noise row, which needs only the capacitors and loops.
      - moderate
      - The noise row reads model_noise, which runs only the capacitors and loops.
-     - model_noise takes 0.4 minutes a corner in the CI run of 6efb236, and the planted
-       capacitor-unit fault reruns only that bench (19.2 to 20.7 uVrms, caught)
+     - model_noise takes 0.3 to 0.4 minutes a corner in the CI run of 3b170ab, and the planted
+       capacitor-unit fault reruns only that bench (19.1 to 20.7 uVrms, caught)
    * - 23
      - CI's time depends on the machine, and on a slower one it stood 12 minutes from its limit.
      - A clean-clone run of 39a426b took 108.0 minutes and 688.6 CPU minutes on an 8-core AMD EPYC
        at 2.0 GHz, 1.8 times the project's record.
      - serious (landing)
-     - Rows longest bench first, the noise row's own bench, both configurations side by side.
-     - CI record in the README: 49.1 minutes and 364.5 CPU minutes on the 8-core AMD EPYC at
-       2.45 GHz for commit 6efb236, about 88 minutes at 2.0 GHz, still over the 75-minute aim
-       (pending: simulation_time)
+     - Rows longest bench first, the noise row's own bench, both configurations side by side;
+       fewer fingers in the drawn switches and OTA1's sources and tail; trapezoidal steps in the
+       offset and settle benches; the comparator's trials at a 2 ns largest step; the model's
+       settle block run once.
+     - CI record in the README: 34.7 minutes and 253.8 CPU minutes on the 8-core AMD EPYC at
+       2.45 GHz for commit 3b170ab, about 62 minutes at 2.0 GHz, inside the 75-minute aim; the
+       30-minute and 160 CPU-minute aims and a 2-core machine (about 230 minutes) are still
+       missed (pending: simulation_time)
    * - 24
      - The comparator kicks the second integrator's common mode by most of a volt.
      - x2's common mode jumps by +0.7 V at tt and +0.9 V at ff_cold at each ph2 start and dips by
@@ -332,3 +337,13 @@ Findings 17 to 24 came from it, and the runs named below are local runs of 2026-
      - OTA2's output headroom against the kick at the worst corner and crossing, and a bound on
        the kick where it is short.
      - not recorded yet (pending: comparator_kick)
+   * - 25
+     - The settle figure depended on the bench's largest time step.
+     - With gear steps of at most 1 ns the settle bench read 177.0 uV at ss_hot; 0.5 and 0.25 ns
+       read 182.5 and 183.7 uV, while a tighter reltol and breakpoints at the reads did not move
+       it, so gear's damping took 7 uV (4 %) off a figure with about 20 uV of margin.
+     - serious
+     - Trapezoidal steps of at most 1 ns, which read 182.8 uV on the same netlist, 1.3 uV under
+       the 0.5 ns figure of both methods; the study is in ``doc/simulation_time.md``.
+     - settle at every corner in the local CI run of commit 3b170ab: 179.4 uV at ss_hot on the
+       present layout (margin 20.6 uV)

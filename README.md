@@ -13,31 +13,31 @@ CLK --> [clkgen: ph1, ph1e, ph2, ph2e, input and output chopper phases, DAC sele
 
 ## Results
 
-The figures below come from one local run of `.ci/run` on a clean clone of commit 6efb236 (2026-12-23, empty HOME, 8-core AMD EPYC at 2.45 GHz, nothing else running), in which both configurations read `SIGNOFF PASS`. A second clean-clone run of commit 6044405, which moves the parts that loops and ota1_noise shared into two include files (benches/ph2_hold.inc, benches/integ1_core.inc), gave exactly the same figures and also read `SIGNOFF PASS` on both configurations. The other commits after 6efb236 change only documents, the pending list, the pictures and the hand-run bias_op bench. Each row holds at every corner (tt, ss_hot, ff_cold, ss_cold) unless it names one, and the margin is taken at the worst corner. The source says how the figure was made: the model (`model/modulator.py`, with its parameters from block simulations at the same corner on integ1's extracted layout and the other blocks' schematics), the transistors with integ1 as its extracted layout (each run's cells.spice holds Magic's extraction of integ1, although signoff's own table for this configuration, whose kind is models, labels every row "schematic"), the schematic alone, or the logic. Where a figure scatters, the last column but one gives its 1 sigma.
+The figures below come from one local run of `.ci/run` on a clean clone of commit 3b170ab (2026-12-23, empty HOME, 8-core AMD EPYC at 2.45 GHz, nothing else running), in which both configurations read `SIGNOFF PASS`. The commits after 3b170ab change only documents, the pending list, the pictures and the records. Each row holds at every corner (tt, ss_hot, ff_cold, ss_cold) unless it names one, and the margin is taken at the worst corner. The source says how the figure was made: the model (`model/modulator.py`, with its parameters from block simulations at the same corner on integ1's extracted layout and the other blocks' schematics), the transistors with integ1 as its extracted layout (each run's cells.spice holds Magic's extraction of integ1, although signoff's own table for this configuration, whose kind is models, labels every row "schematic"), the schematic alone, or the logic. Where a figure scatters, the last column but one gives its 1 sigma.
 
 | Row | Limit | Worst figure | Where | Margin | Scatter | Source |
 |---|---|---|---|---|---|---|
-| Peak SNDR in 20 kHz near -4 dBFS, peak of the 16-phase means at -6 to -3 dBFS | at least 85 dB | 86.70 dB | ss_hot (87.06 to 87.16 dB elsewhere) | 1.70 dB | 0.08 dB (standard error of the mean) | model |
+| Peak SNDR in 20 kHz near -4 dBFS, peak of the 16-phase means at -6 to -3 dBFS | at least 85 dB | 86.73 dB | ss_hot (86.81 to 87.29 dB elsewhere) | 1.73 dB | 0.08 dB (standard error of the mean) | model |
 | Input-referred noise, 10 Hz to 20 kHz, inputs shorted, 105 C (estimate) | at most 15 uVrms | 11.40 uVrms | ff_cold (10.41 to 10.86 elsewhere) | 3.60 uVrms | | model (model_noise) |
-| Ones-density error at +0.5 V DC, 256 cycles after 32 | at most 1 % | 0.39 % | tt, ss_hot and ss_cold (0 % at ff_cold) | 0.61 % | one bit of 256 is 0.39 % | transistors, extracted integ1 |
-| Model against transistors, ones-density at +0.5 V DC | at most 1 % | 0.78 % | ss_hot and ss_cold (0.39 % at tt and ff_cold) | 0.22 % | one bit of 256 is 0.39 % | model and transistors, extracted integ1 |
+| Ones-density error at +0.5 V DC, 256 cycles after 32 | at most 1 % | 0.39 % | ss_hot and ff_cold (0 % at tt and ss_cold) | 0.61 % | one bit of 256 is 0.39 % | transistors, extracted integ1 |
+| Model against transistors, ones-density at +0.5 V DC | at most 1 % | 0.78 % | ff_cold (0.39 % at tt and ss_hot, 0 % at ss_cold) | 0.22 % | one bit of 256 is 0.39 % | model and transistors, extracted integ1 |
 | Ones-density error at -0.8 V DC, tt | at most 1.5 % | 0.16 % | tt | 1.34 % | | transistors, extracted integ1 |
 | Peak integrator output at -0.8 V DC, at the sampling instants, tt | at most 1.2 V | 0.73 V | tt | 0.47 V | | transistors, extracted integ1 |
-| Start-up, OTA output common mode against VCMO at cycle 32 | at most 50 mV | 19.6 mV | ff_cold (8.0 to 10.8 mV elsewhere) | 30.4 mV | | transistors, extracted integ1 |
+| Start-up, OTA output common mode against VCMO at cycle 32 | at most 50 mV | 20.5 mV | ff_cold (8.0 to 11.1 mV elsewhere) | 29.5 mV | | transistors, extracted integ1 |
 | Analog power, AVDD and reference, tt | at most 2.4 mW | 2.04 mW | tt | 0.36 mW | | transistors, extracted integ1 |
-| Settling of integ1 with integ2 as load, 80 ns after a 0.5 V step with a chopper reversal | at most 200 uV | 177.0 uV | ss_hot (0.05 to 9.3 uV elsewhere) | 23 uV | | transistors, extracted integ1, in both configurations |
-| Residual offset of integ1, mean +/- 3 sigma of 20 mismatch samples | within +/-150 uV | -101.7 to +63.8 uV (mean -18.9 uV) | tt | 48.3 uV | sigma 27.6 uV over the samples | transistors, extracted integ1 |
-| OTA1 differential / common-mode phase margin, worse of ph2 and between the phases | at least 60 / 45 deg | 65.3 / 91.2 deg | ss_hot / ff_cold | 5.3 / 46.2 deg | | OTA1's schematic in integ1's switch subcircuits |
+| Settling of integ1 with integ2 as load, 80 ns after a 0.5 V step with a chopper reversal | at most 200 uV | 179.4 uV | ss_hot (0.12 to 9.9 uV elsewhere) | 20.6 uV | numerical: about 1.3 uV low at trapezoidal 1 ns steps | transistors, extracted integ1, in both configurations |
+| Residual offset of integ1, mean +/- 3 sigma of 20 mismatch samples | within +/-150 uV | -92.6 to +81.8 uV (mean -5.4 uV) | tt | 57.4 uV | sigma 29.1 uV over the samples | transistors, extracted integ1 |
+| OTA1 differential / common-mode phase margin, worse of ph2 and between the phases | at least 60 / 45 deg | 65.2 / 91.2 deg | ss_hot / ff_cold | 5.2 / 46.2 deg | | OTA1's schematic in integ1's switch subcircuits |
 | OTA2 differential / common-mode phase margin | at least 60 / 45 deg | 67.6 / 76.0 deg | ff_cold / ss_cold | 7.6 / 31.0 deg | | schematic |
 | Comparator offset, mean +/- 3 sigma of 20 mismatch samples (the project's own row) | within +/-12 mV | -7.77 to +7.65 mV | tt | 4.2 mV | | schematic |
 | Decimator bench, failed checks against the Python sinc3 | 0 | 0 | one run | | | logic, Icarus |
 | Decimator reset test, unknown outputs | 0 | 0 | one run | | | logic, Icarus |
 | Decimator through the OpenROAD flow: routing violations, setup and hold slack at the slow and fast libraries with a 5 % derate | 0, at least 0 ns, at least 0 ns | 0, 16.9 ns, 0.148 ns | one run | 16.9 ns, 0.148 ns | | gate level after routing |
-| integ1 drawn: DRC, LVS, settle on the extraction (signoff/gulchop_integ1.toml) | no error, match, 200 uV | 0 errors, match, 177.0 uV | every corner | 23 uV | | layout, 210,604 um2, 3.25 pF of wiring |
+| integ1 drawn: DRC, LVS, settle on the extraction (signoff/gulchop_integ1.toml) | no error, match, 200 uV | 0 errors, match, 179.4 uV | every corner | 20.6 uV | | layout, 222,160 um2, 3.30 pF of wiring |
 
-The stretch rows are missed: the peak SNDR reads 86.70 dB against 90 dB, which the ideal second-order loop (88.3 dB of peak SQNR) cannot reach, and the offset reads -101.7 to +63.8 uV against +/-50 uV. The comparator row is the project's own: its offset reaches the modulator input as 3.2e-3 of itself through the resonator. The modulator's total input offset, integ1's residual plus that share, is -105 to +68 uV (mean -19 uV) at 3 sigma at tt, over the 50 uV that the plan aims at (see Offset below).
+The stretch rows are missed: the peak SNDR reads 86.73 dB against 90 dB, which the ideal second-order loop (88.3 dB of peak SQNR) cannot reach, and the offset reads -92.6 to +81.8 uV against +/-50 uV. The comparator row is the project's own: its offset reaches the modulator input as 3.2e-3 of itself through the resonator. The modulator's total input offset, integ1's residual plus that share, is -96 to +85 uV (mean -5.6 uV) at 3 sigma at tt, over the 50 uV that the plan aims at (see Offset below).
 
-The SNDR figure is the peak over -6 to -3 dBFS of the mean over sixteen starting phases at each level, so its scatter is the standard error of that mean, 0.08 to 0.12 dB. The margin at ss_hot is 1.70 dB over the specification's 85 dB, and 0.20 dB over the 86.5 dB that the design aims at, about 2.4 times that scatter. It comes from the dummy pair Cd, which takes the signal out of the reference pins' charge, from the noise estimate that counts the ph2 switches once (10.41 uV at ss_hot and 105 C against 11.86 uV before, `doc/noise_estimate.md`), and from OTA1's degenerated current sources (`doc/ota1_noise.md`). The agreement row holds by 0.22 %, which is less than the 0.39 % of one bit of the 256 counted: the model reads one bit above the ideal 0.75 at three corners and the transistors one bit below, so a single bit more in either would miss it (pending: agreement_margin). The planted faults were all caught in the same run: the bias diode's width (settle reads 66.5 uV to 10.05 mV, over the limit at three corners), integ1's capacitor unit (noise 19.2 to 20.7 uVrms), the decimator's valid count (14 failed checks), and the layout's crossed Cs1 unit and the left-plate switch widths (both LVS mismatches).
+The SNDR figure is the peak over -6 to -3 dBFS of the mean over sixteen starting phases at each level, so its scatter is the standard error of that mean, 0.08 to 0.12 dB. The margin at ss_hot is 1.73 dB over the specification's 85 dB, and 0.23 dB over the 86.5 dB that the design aims at, about 3 times that scatter. It comes from the dummy pair Cd, which takes the signal out of the reference pins' charge, from the noise estimate that counts the ph2 switches once (10.41 uV at ss_hot and 105 C against 11.86 uV before, `doc/noise_estimate.md`), and from OTA1's degenerated current sources (`doc/ota1_noise.md`). The agreement row holds by 0.22 %, which is less than the 0.39 % of one bit of the 256 counted: at ff_cold the model reads one bit above the ideal 0.75 and the transistors one bit below, so a single bit more in either would miss it (pending: agreement_margin). The planted faults were all caught in the same run: the bias diode's width (settle reads 68.7 uV to 9.96 mV, over the limit at three corners), integ1's capacitor unit (noise 19.1 to 20.7 uVrms), the decimator's valid count (14 failed checks), and the layout's crossed Cs1 unit and the left-plate switch widths (both LVS mismatches). The settle figure comes from trapezoidal steps of at most 1 ns, which on the earlier layout read 1.3 uV under the figure of smaller steps; gear at 1 ns, which the bench used before, read 7 uV (4 %) low there, so the earlier layout's CI figure of 177.0 uV stood for about 184 uV (`doc/simulation_time.md`).
 
 ![Modulator at tt](doc/modulator_tt.png)
 
@@ -54,7 +54,7 @@ make          # draws integ1, then the modulator at tt: figures in build/modulat
 make test     # the Python tests, then signoff run on every configuration in signoff/
 ```
 
-`make corners` runs every row at every corner outside CI, `make crossings` runs each block's bench at the crossings of the ranges (`doc/crossings.md`), `make records` runs the model's longer records and redraws the datasheet's curves (`doc/records.md`, about 40 CPU minutes with the model benches of the four corners), `make flow` takes the decimator through the OpenROAD flow under build/flow, and `make layout-plot` redraws `doc/integ1_layout.png`. CI runs `.ci/run`, which installs what it uses, runs `make test` and prints `signoff/pending`. The datasheet is `doc/datasheet.md`.
+`make corners` runs every row at every corner outside CI, `make crossings` runs each block's bench at the crossings of the ranges (`doc/crossings.md`), `make records` runs the model's longer records and redraws the datasheet's curves (`doc/records.md`, about 20 CPU minutes and 6 minutes of wall time with the model benches of the four corners), `make flow` takes the decimator through the OpenROAD flow under build/flow, and `make layout-plot` redraws `doc/integ1_layout.png`. CI runs `.ci/run`, which installs what it uses, runs `make test` and prints `signoff/pending`. The datasheet is `doc/datasheet.md`.
 
 ## Ports
 
@@ -94,13 +94,13 @@ Between the phases only Ci1 closes OTA1's loop, and its crossover then comes nea
 
 ## Offset
 
-The offset row judges integ1 alone: its drift over 256 cycles with the inputs shorted, referred to the input. What the chopper does not remove is the charge that the summing-node switches and the input chopper's gates inject, on the P and N sides alike but for their mismatch. Short runs that gave one device at a time one sigma of the kit's mismatch found that the mismatch of the gate area counts most, in the ph2e pair, the input chopper and the ph1e pair in that order, which is why the last two are as narrow as OTA1's margin and ph1's settling allow. The mean of the 20 samples is -18.9 uV with a sigma of 27.6 uV. Before the dummy pair Cd and OTA1's degeneration the same bench read +23.4 uV with a sigma of 37.4 uV, and the extracted nominal run moved from +10.3 to -14.9 uV when Cd was drawn, for a reason that short diagnostic runs did not find (`doc/failures.md`). Note that new devices change which mismatch draw each device gets, so the samples of the two netlists do not pair up. The grounded riser shields took the extracted nominal run from +38 to +9 uV, before the switches were narrowed. The comparator's offset Vc adds to the modulator's input offset, because with g the loop has no pole at DC: on average u - y = (g/a1) x2, so Vc appears at the input as 3.2e-3 Vc, unchopped. The comparator's 20-sample offset is -7.8 to +7.6 mV at 3 sigma, so its share is about 25 uV, and the modulator's total input offset is -105 to +68 uV (mean -19 uV, the two sigmas added in quadrature). That total misses the 50 uV aim, and the pending row modulator_offset lists the attempts. The offset row is judged at tt alone, and the worst supply (3.6 V, where the switches' overdrive and their charge are largest) has no run yet (pending: offset_worst_supply).
+The offset row judges integ1 alone: its drift over 256 cycles with the inputs shorted, referred to the input. What the chopper does not remove is the charge that the summing-node switches and the input chopper's gates inject, on the P and N sides alike but for their mismatch. Short runs that gave one device at a time one sigma of the kit's mismatch found that the mismatch of the gate area counts most, in the ph2e pair, the input chopper and the ph1e pair in that order, which is why the last two are as narrow as OTA1's margin and ph1's settling allow. The mean of the 20 samples is -5.4 uV with a sigma of 29.1 uV. With the switches and OTA1's sources and tail in more fingers it read -18.9 uV with a sigma of 27.6 uV, and before the dummy pair Cd and OTA1's degeneration +23.4 uV with a sigma of 37.4 uV, and the extracted nominal run moved from +10.3 to -14.9 uV when Cd was drawn, for a reason that short diagnostic runs did not find (`doc/failures.md`). Note that new devices change which mismatch draw each device gets, so the samples of the two netlists do not pair up. The grounded riser shields took the extracted nominal run from +38 to +9 uV, before the switches were narrowed. The comparator's offset Vc adds to the modulator's input offset, because with g the loop has no pole at DC: on average u - y = (g/a1) x2, so Vc appears at the input as 3.2e-3 Vc, unchopped. The comparator's 20-sample offset is -7.8 to +7.6 mV at 3 sigma, so its share is about 25 uV, and the modulator's total input offset is -96 to +85 uV (mean -5.6 uV, the two sigmas added in quadrature). That total misses the 50 uV aim, and the pending row modulator_offset lists the attempts. The offset row is judged at tt alone, and the worst supply (3.6 V, where the switches' overdrive and their charge are largest) has no run yet (pending: offset_worst_supply).
 
 ## Layout
 
 ![integ1 layout](doc/integ1_layout.png)
 
-`layout/integ1.py` draws integ1 with the kit's PCells in one klayout.db script (`make layout` writes build/gds/integ1.gds). OTA1's input pair is interdigitated ABBA ABBA in four parts a side with dummies at the ends, and the OTA core is mirrored about the tail. Both choppers stand mirrored next to the risers. Ci1 stands in eight columns of four units, P N N P N P P N, so that both sides share one centroid and meet the dummies alike, with Cs1 in one common-centroid row above it and Cd in the same column order one row above Cs1, dummy units round them, and Cg, the CMFB and lead capacitors in twins beside them. OTA1's degeneration resistors stand in its nMOS row. The block covers 210,604 um2 and its extracted wiring is 3.25 pF (with the shields), against 166,263 um2 and 2.52 pF before Cd and the degeneration. The riser and bus order keeps the nets that float during a reversal away from those that the reversal swaps, which took the extracted alternating part of the chopper error from 8.7e-4 to about 1e-5. With the present layout settle reads 7.7e-6 to 9.5e-6 for it at the four corners, within the plan's aim of 1e-5, and -3.1e-5 to -4.2e-5 for the leak. Each pair of twin risers stands between two grounded Metal4 shields: without them the RIGHTN riser ran beside SUMP's for the height of the block (2.3 fF against 0.41 fF for their twins), and the extracted integ1 read a systematic offset of +38 uV where the schematic reads 0 (`doc/failures.md`).
+`layout/integ1.py` draws integ1 with the kit's PCells in one klayout.db script (`make layout` writes build/gds/integ1.gds). OTA1's input pair is interdigitated ABBA ABBA in four parts a side with dummies at the ends, and the OTA core is mirrored about the tail. Both choppers stand mirrored next to the risers. Ci1 stands in eight columns of four units, P N N P N P P N, so that both sides share one centroid and meet the dummies alike, with Cs1 in one common-centroid row above it and Cd in the same column order one row above Cs1, dummy units round them, and Cg, the CMFB and lead capacitors in twins beside them. OTA1's degeneration resistors stand in its nMOS row. Each finger of a drawn device is a device of its own in the extraction, and every bench that holds integ1 pays for each, so the plate switches' pMOS and the output chopper's nMOS are one finger, the output chopper's pMOS two with the integrator output outside, and OTA1's pMOS sources one and its tail two; the devices on the folding nodes and the cascodes keep theirs. The extraction holds 119 MOS devices, and the ties stand as tall as their row's tallest finger. The block covers 222,160 um2 and its extracted wiring is 3.30 pF (with the shields), against 210,604 um2 and 3.25 pF with 147 devices, and 166,263 um2 and 2.52 pF before Cd and the degeneration. The riser and bus order keeps the nets that float during a reversal away from those that the reversal swaps, which took the extracted alternating part of the chopper error from 8.7e-4 to about 1e-5. With the present layout settle reads 7.7e-6 to 9.5e-6 for it at the four corners, within the plan's aim of 1e-5, and -3.1e-5 to -4.2e-5 for the leak. Each pair of twin risers stands between two grounded Metal4 shields: without them the RIGHTN riser ran beside SUMP's for the height of the block (2.3 fF against 0.41 fF for their twins), and the extracted integ1 read a systematic offset of +38 uV where the schematic reads 0 (`doc/failures.md`).
 
 signoff/gulchop_integ1.toml judges the drawn block alone: DRC on the kit's KLayout deck, LVS with Magic and Netgen, extraction, and settle at every corner on the extracted netlist. In signoff/gulchop.toml integ1 is a leaf cell with its layout, so the modulator, settle and offset benches all simulate the extraction. loops still simulates OTA1's schematic, because the drawn block cannot be broken open at OTA1's inputs.
 
@@ -132,27 +132,27 @@ The noise row reads the model_noise bench, which runs only the capacitors and lo
 | flow | sinc3 through the OpenROAD flow, then static timing at the slow and fast libraries with a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns |
 | offset_frozen, paths, bias_op, clkgen_phases, levelshift_delay, ota1_noise, reference_charge | Block benches, run by hand | Drift with the chopper held, path weights, bias levels, phase and chopper timing with the divider's floating node, level-shifter delay, each device group's share of OTA1's noise (`doc/ota1_noise.md`), the charge that integ1 draws from each reference pin in one cycle for three input and bit cases |
 
-The modulator benches drive the inputs through 100 ohm and 1 nF, the reference through 10 ohm and 100 nF, AVDD through 0.5 ohm with 100 nF, IBIAS as 10 uA with 10 Mohm and 1 pF across it, and CLK through 100 ohm with 1 ns edges. The bitstream is read at the DVDD outputs, loaded by standard cells of the decimator's kind. They run trapezoidal steps at reltol=3e-4 with KLU, and bench-only sources put time-step breakpoints just after every clock edge. Without them a long step across a clock-generator edge could make the PSP model return NaN, and ngspice would stop with "timestep too small" (`doc/simulation_time.md`). settle, offset and offset_frozen take their phases from one generated deck (`benches/phases.py`) with clkgen's timing at tt, and ramp their supplies from zero so that every node starts defined. `model/post.py` computes the figures of the modulator benches from the deck's waveforms, and `tests/test_measure.py` and `tests/test_loop.py` check the measurement code on inputs with known answers.
+The modulator benches drive the inputs through 100 ohm and 1 nF, the reference through 10 ohm and 100 nF, AVDD through 0.5 ohm with 100 nF, IBIAS as 10 uA with 10 Mohm and 1 pF across it, and CLK through 100 ohm with 1 ns edges. The bitstream is read at the DVDD outputs, loaded by standard cells of the decimator's kind. They run trapezoidal steps at reltol=3e-4 with KLU, and bench-only sources put time-step breakpoints just after every clock edge. Without them a long step across a clock-generator edge could make the PSP model return NaN, and ngspice would stop with "timestep too small" (`doc/simulation_time.md`). settle, offset and offset_frozen take their phases from one generated deck (`benches/phases.py`) with clkgen's timing at tt, and ramp their supplies from zero so that every node starts defined. settle and offset take trapezoidal steps at reltol=1e-4, settle with a largest step of 1 ns: gear at 1 ns read settle's residual 4 % low, and over 256 cycles trapezoidal steps keep six offset samples within 0.35 uV of gear at the same tolerance and nearer to gear at 3e-5 (`doc/simulation_time.md`). `model/post.py` computes the figures of the modulator benches from the deck's waveforms, and `tests/test_measure.py` and `tests/test_loop.py` check the measurement code on inputs with known answers.
 
 ## Run time
 
-The last full run of `.ci/run` was on a clean clone of commit 6efb236, with an empty HOME, on this 8-core AMD EPYC at 2.45 GHz with no other load, 2026-12-23. It took 49.1 minutes of wall time and 364.5 CPU minutes in all (user and system time of every process it started, read with `/usr/bin/time -v`), and `make test` took 48 of those minutes. The last full run, of commit 6044405 on the same machine and in the same way (`CI=true`, empty HOME, clean clone), took 52.1 minutes and 385.4 CPU minutes, with the same figures; the two runs bracket the scatter of the machine. The aims are at most 30 minutes on 8 cores, at most 75 minutes on an 8-core machine at 2.0 GHz (about 40 minutes on this one), and at most 160 CPU minutes. This run misses all three, and the pending row simulation_time carries the miss. An earlier clean-clone run of commit 39a426b took 108.0 minutes and 688.6 CPU minutes on an 8-core AMD EPYC at 2.0 GHz, 1.8 times the 61.5 and 379.3 of commit 3beb2ef on this machine, so the present runs would take about 88 to 94 minutes there, inside CI's 120-minute limit but over its 75-minute aim. A 2-core machine would need about 180 to 190 minutes, over the limit.
+The last full run of `.ci/run` was on a clean clone of commit 3b170ab, with an empty HOME, on this 8-core AMD EPYC at 2.45 GHz with no other load, 2026-12-23. It took 34.7 minutes of wall time and 253.8 CPU minutes in all (user and system time of every process it started, read with `/usr/bin/time -v`), and `make test` took 34 of those minutes. The aims are at most 30 minutes on 8 cores, at most 75 minutes on an 8-core machine at 2.0 GHz (about 40 minutes on this one), and at most 160 CPU minutes. A clean-clone run of commit 39a426b took 108.0 minutes and 688.6 CPU minutes on an 8-core AMD EPYC at 2.0 GHz, 1.8 times the 61.5 and 379.3 of commit 3beb2ef on this machine, so the present run would take about 62 minutes there, inside the 75-minute aim. It misses the 30-minute and the 160 CPU-minute aims, and a 2-core machine at 2.0 GHz would need about 230 minutes, over CI's 120-minute limit; the pending row simulation_time carries those misses.
 
-Where the time goes in the run of 6efb236, in wall minutes of each run read from its files. Eight runs shared the eight cores for most of the run, and both configurations ran side by side.
+Where the time goes in the run of 3b170ab, in wall minutes of each run read from its files. Eight runs shared the eight cores for most of the run, and both configurations ran side by side.
 
 | Bench | Runs in CI | Minutes a run | Minutes in all |
 |---|---|---|---|
-| offset (integ1 alone, extracted, 272 cycles) | 20 mismatch samples at tt | 7.0 to 10.2 | 159 |
-| modulator (whole modulator, extracted integ1, 288 cycles, then the model) | 4 corners | 28.0 (tt) to 31.1 | 119 |
-| modulator_minus | tt | 24.3 | 24 |
-| comparator_decision | 20 mismatch samples at tt | 1.1 to 1.2 | 23 |
-| model (block simulations and the model) | 4 corners | 4.1 to 5.7 | 19 |
-| settle, in each of the two configurations, and under the planted bias fault | 12 runs | 1.2 to 2.1 | about 19 |
+| offset (integ1 alone, extracted, 272 cycles) | 20 mismatch samples at tt | 5.0 to 6.2 | 105 |
+| modulator (whole modulator, extracted integ1, 288 cycles, then the model) | 4 corners | 20.6 to 23.6 | 89 |
+| modulator_minus | tt | 19.4 | 19 |
+| comparator_decision | 20 mismatch samples at tt | 0.6 to 0.7 | 12 |
+| model (block simulations and the model) | 4 corners | 2.1 to 2.8 | 10 |
+| settle, in each of the two configurations, and under the planted bias fault | 12 runs | 0.9 to 1.6 | about 13 |
 | flow (two threads) | once | 2.7 | 3 |
-| model_noise, and under the planted capacitor-unit fault | 8 runs | 0.4 | 3 |
-| loops, decimator and its fault, DRC, LVS, extraction, Python tests | | | about 2 |
+| model_noise, and under the planted capacitor-unit fault | 8 runs | 0.3 to 0.4 | 3 |
+| loops, decimator and its fault, DRC, LVS, extraction, Python tests | | | about 3 |
 
-What each change did, against the run of 3beb2ef (61.5 wall and 379.3 CPU minutes on this machine):
+What each change did. The first rows are against the run of 3beb2ef (61.5 wall and 379.3 CPU minutes on this machine), the last ones against the run of 6efb236 (49.1 and 364.5):
 
 | Change | Effect |
 |---|---|
@@ -162,8 +162,14 @@ What each change did, against the run of 3beb2ef (61.5 wall and 379.3 CPU minute
 | OTA1 with fewer and wider fingers (162 to 129 extracted MOS devices before Cd) | Cd's eighteen new fingers and OTA1's resistors took the saving back: two offset samples run side by side took 7.3 minutes against 7.2 before (local runs at tt) |
 | Model bench at sixteen phases a level | 13 seconds more a corner |
 | KLU in the offset bench (tried, not kept) | Two samples at tt had not finished after 20 minutes against 7.2 for the bench's Sparse solver |
+| The model's settle block runs its transient once (it ran twice) | 84 s against 166 s at ss_hot, in each model and modulator run |
+| The comparator's bisection trials at a largest step of 2 ns (0.2 ns before), the same figures | 38 to 44 s a sample against 74 s |
+| The switches and OTA1's sources and tail in fewer fingers (147 to 119 extracted MOS devices) | 74.9 s against 80.3 s for a 48-cycle offset run (11 % in a copy of the extraction with the same fingers merged) |
+| Trapezoidal steps in the offset bench | 12 to 16 % less than gear in a loaded batch of six samples, 22 % in an idle 48-cycle run |
+| Trapezoidal steps of at most 1 ns in settle (a truer figure, see Results) | 68 s against 84 s at ss_hot |
+| Grounded Metal4 strips between the tracks and the risers (tried on a copy, not kept) | The extraction kept 1,446 or 1,177 of its 1,449 net-to-net capacitors, which are what costs (`doc/simulation_time.md`) |
 
-The offset row is the largest part, 20 samples of 272 cycles on the extraction at gear steps of reltol=1e-4, which the comparisons in `doc/simulation_time.md` keep. Of each whole-modulator run the model part takes about as long as the model bench at its corner (4 to 6 minutes), so the transistor part takes about 23 to 26 minutes.
+Together the last changes took CI from 49.1 to 34.7 wall minutes and from 364.5 to 253.8 CPU minutes. The offset row is still the largest part, 20 samples of 272 cycles on the extraction. A copy of the extraction with every net-to-net capacitor moved to VSS ran the offset deck 34 % faster, and one with no parasitic capacitors at all 32 %, so the cost lies in the sparse matrix that Magic's coupling capacitors fill, between nets that the riser bus and the gate buses bring within its 8 um side halo. Of each whole-modulator run the model part takes 1.9 to 2.6 minutes and the transistor part 18.7 to 21.3.
 
 ## Tree
 

@@ -47,31 +47,31 @@ Over the corners tt (3.3 V, 1.2 V, 27 C), ss_hot (3.0 V, 1.08 V, 105 C), ff_cold
 - transistors, extracted integ1: ngspice on the whole circuit or on integ1, with integ1 as its extracted layout and every other block as its schematic with junction areas and wire estimates
 - schematic: ngspice on the block's schematic
 
-The runs are the local `.ci/run` of commit 6efb236 on a clean clone (CI) and `make records` of commit ed1dad0 (records, `doc/records.md`), which took its parameters from the model and model_noise benches at the same netlists (the commits between them change documents and a hand-run bench only).
+The runs are the local `.ci/run` of commit 3b170ab on a clean clone (CI) and `make records` of the same commit with only documents changed (records, `doc/records.md`), which took its parameters from the model and model_noise benches at the same netlists.
 
 | Parameter | Conditions | Min | Typ | Max | Source | Run |
 |---|---|---|---|---|---|---|
-| Peak SNDR in 20 kHz | mean of sixteen phases, peak over -6 to -3 dBFS, standard error 0.08 to 0.12 dB | 86.70 dB (ss_hot) | 87.06 dB | 87.16 dB (ff_cold) | model | CI |
-| Peak SNDR in 20 kHz | mean of eight phases in a call of their own, peak over -6 to -3 dBFS | 86.60 dB (ss_hot) | 86.99 dB | 87.46 dB (ff_cold) | model | records |
-| SNDR, SNR and THD | -4 dBFS, 2^19 samples, ss_hot, phases 0 and pi/3 | | 86.57 and 86.13 dB, 87.41 and 87.28 dB, -94.2 and -92.5 dBc | | model | records |
-| Dynamic range | to SNDR = 0 dB, extrapolated | 93.0 dB (ss_hot) | 93.7 dB | 94.3 dB (ss_cold) | model | records |
+| Peak SNDR in 20 kHz | mean of sixteen phases, peak over -6 to -3 dBFS, standard error 0.08 to 0.12 dB | 86.73 dB (ss_hot) | 86.81 dB | 87.29 dB (ff_cold) | model | CI |
+| Peak SNDR in 20 kHz | mean of eight phases in a call of their own, peak over -6 to -3 dBFS | 86.52 dB (ss_hot) | 87.30 dB | 87.30 dB (tt, ss_cold) | model | records |
+| SNDR, SNR and THD | -4 dBFS, 2^19 samples, ss_hot, phases 0 and pi/3 | | 86.70 and 85.93 dB, 87.58 and 87.03 dB, -94.0 and -92.4 dBc | | model | records |
+| Dynamic range | to SNDR = 0 dB, extrapolated | 93.1 dB (ss_hot) | 93.6 dB | 94.0 dB (ss_cold) | model | records |
 | Input-referred noise, 10 Hz to 20 kHz | inputs shorted, 105 C, estimate from ph1 kT/C and the ph2 .noise across Cs1 | 10.41 uVrms (ss_hot, ss_cold) | 10.86 uVrms | 11.40 uVrms (ff_cold) | model | CI |
-| DC gain error | best-fit line over +/-0.8 V | -353 ppm (ff_cold) | -330 ppm | -290 ppm (ss_cold) | model | records |
-| INL | from that line, over +/-0.8 V, 1 ppm = 1 uV | 94.7 uV (ff_cold) | 95.9 uV | 101.5 uV (ss_hot) | model | records |
-| Ones-density error | +0.5 V DC, 256 cycles after 32 | 0 % (ff_cold) | 0.39 % | 0.39 % (ss_hot, ss_cold) | transistors, extracted integ1 | CI |
+| DC gain error | best-fit line over +/-0.8 V | -357 ppm (ff_cold) | -333 ppm | -294 ppm (ss_cold) | model | records |
+| INL | from that line, over +/-0.8 V, 1 ppm = 1 uV | 95.6 uV (tt) | 95.6 uV | 100.0 uV (ss_hot) | model | records |
+| Ones-density error | +0.5 V DC, 256 cycles after 32 | 0 % (tt, ss_cold) | 0 % | 0.39 % (ss_hot, ff_cold) | transistors, extracted integ1 | CI |
 | Ones-density error, and peak integrator output | -0.8 V DC, tt | | 0.16 %, 0.73 V | | transistors, extracted integ1 | CI |
-| Model against transistors | ones-density difference at +0.5 V DC | 0.39 % (ff_cold) | 0.39 % | 0.78 % (ss_hot, ss_cold) | model and transistors | CI |
-| Residual offset of integ1 | inputs shorted, 20 mismatch samples, tt | -101.7 uV | -18.9 uV mean | +63.8 uV | transistors, extracted integ1 | CI |
+| Model against transistors | ones-density difference at +0.5 V DC | 0 % (ss_cold) | 0.39 % | 0.78 % (ff_cold) | model and transistors | CI |
+| Residual offset of integ1 | inputs shorted, 20 mismatch samples, tt | -92.6 uV | -5.4 uV mean | +81.8 uV | transistors, extracted integ1 | CI |
 | Comparator offset | 20 mismatch samples, tt | -7.77 mV | | +7.65 mV | schematic | CI |
-| Total input offset | integ1's residual plus 3.2e-3 of the comparator's, sigmas in quadrature | -105 uV | -19 uV mean | +68 uV | the two rows above | CI |
-| Settling of integ1 | 0.5 V step with a chopper reversal, error at 80 ns | 0.05 uV (ff_cold) | 5.0 uV | 177.0 uV (ss_hot) | transistors, extracted integ1 | CI |
-| Start-up | OTA output common mode at cycle 32 of a supply ramp | 8.0 mV (ss_cold) | 9.8 mV | 19.6 mV (ff_cold) | transistors, extracted integ1 | CI |
+| Total input offset | integ1's residual plus 3.2e-3 of the comparator's, sigmas in quadrature | -96 uV | -5.6 uV mean | +85 uV | the two rows above | CI |
+| Settling of integ1 | 0.5 V step with a chopper reversal, error at 80 ns | 0.12 uV (ff_cold) | 5.3 uV | 179.4 uV (ss_hot) | transistors, extracted integ1 | CI |
+| Start-up | OTA output common mode at cycle 32 of a supply ramp | 8.0 mV (ss_cold) | 9.7 mV | 20.5 mV (ff_cold) | transistors, extracted integ1 | CI |
 | Analog power | AVDD and reference | 1.81 mW (ss_hot, ss_cold) | 2.04 mW | 2.29 mW (ff_cold) | transistors, extracted integ1 | CI |
-| OTA1 / OTA2 phase margin | worse of ph2 and the gap between the phases | 65.3 (ss_hot) / 67.6 (ff_cold) deg | 67.8 / 69.1 deg | 68.5 (ff_cold) / 70.1 (ss_hot) deg | schematic | CI |
+| OTA1 / OTA2 phase margin | worse of ph2 and the gap between the phases | 65.2 (ss_hot) / 67.6 (ff_cold) deg | 67.7 / 69.1 deg | 68.4 (ff_cold) / 70.1 (ss_hot) deg | schematic | CI |
 
-The peak SNDR of the worst corner is 1.7 dB above the specification's 85 dB, against a standard error of 0.08 dB for its sixteen-phase mean. The quantization noise of the loop dominates, because the ideal second-order loop reads 88.3 dB of peak SQNR (`doc/chopper_error.md`), and the thermal noise takes most of the rest. The dummy pair Cd makes each reference pin's charge independent of the signal, so the reference source no longer moves the SNDR within its scatter: at ss_hot and -4 dBFS the records read 86.27, 86.47 and 86.51 dB over eight phases with a stiff source, 10 ohm and 50 ohm a pin, with H3 at -92.4 to -93.0 dBc, where before Cd 50 ohm cost 4.3 dB. The 10 ohm limit of the pin table stays, because no transistor run has tried more. The input pins pay for it with a load of about 98 kohm differential.
+The peak SNDR of the worst corner is 1.73 dB above the specification's 85 dB, against a standard error of 0.08 dB for its sixteen-phase mean. The records' own eight-phase call reads 86.52 +/- 0.15 dB there, 0.21 dB lower, about 1.2 times the two scatters together. The quantization noise of the loop dominates, because the ideal second-order loop reads 88.3 dB of peak SQNR (`doc/chopper_error.md`), and the thermal noise takes most of the rest. The dummy pair Cd makes each reference pin's charge independent of the signal, so the reference source no longer moves the SNDR within its scatter: at ss_hot and -4 dBFS the records read 86.51, 86.46 and 86.50 dB over eight phases with a stiff source, 10 ohm and 50 ohm a pin, with H3 at -92.9 to -93.1 dBc, where before Cd 50 ohm cost 4.3 dB. The 10 ohm limit of the pin table stays, because no transistor run has tried more. The input pins pay for it with a load of about 98 kohm differential.
 
-The resonator g costs DC accuracy, because the loop has no pole at DC. With g = 0 the same model reads a gain error of +67 to +126 ppm and an INL of 0.7 to 6.9 uV over +/-0.8 V (records). Note that the model holds each OTA's gain at the end of its table beyond +/-0.5 V of integrator output, so it cannot show an integrator that clips. The overload level of -1.5 dBFS in the records is where the loop's own SNDR collapses, not a clipping figure.
+The resonator g costs DC accuracy, because the loop has no pole at DC. With g = 0 the same model reads a gain error of +63 to +122 ppm and an INL of 0.7 to 7.0 uV over +/-0.8 V (records). Note that the model holds each OTA's gain at the end of its table beyond +/-0.5 V of integrator output, so it cannot show an integrator that clips. The overload level of -1.5 dBFS in the records is where the loop's own SNDR collapses, not a clipping figure.
 
 ## Decimator
 
@@ -108,7 +108,7 @@ Noise estimate at 105 C by term against the specification's 15 uVrms (model, CI 
 
 ## Layout
 
-integ1 is drawn with the kit's PCells and covers 210,604 um2, with 3.25 pF of extracted wiring. Ci1 stands in eight columns of four units, P N N P N P P N, with Cs1 in a common-centroid row above it and the dummy pair Cd one row above Cs1 in the same column order, and each pair of twin risers stands between two grounded shields. The other blocks and the top level are not drawn.
+integ1 is drawn with the kit's PCells and covers 222,160 um2, with 3.30 pF of extracted wiring and 119 extracted MOS devices. Ci1 stands in eight columns of four units, P N N P N P P N, with Cs1 in a common-centroid row above it and the dummy pair Cd one row above Cs1 in the same column order, and each pair of twin risers stands between two grounded shields. The other blocks and the top level are not drawn.
 
 ![integ1 layout](integ1_layout.png)
 

@@ -3,7 +3,7 @@
 
 These are the records of the model that run too long for CI: SNDR against level, the DC transfer with and without the resonator, a long spectrum and the cost of the reference source at the worst corner, and the noise estimate. Each corner's model (model/modulator.py) takes its parameters from block simulations at that corner, with integ1 as its extracted layout and the other blocks as schematics. Every figure is measured with the code of the sign-off rows (model/spectrum.py and model/sinc3.py).
 
-Records run of commit ed1dad0 with uncommitted changes. `make records` reuses a corner's bench runs while their parameters.json exist, so the commit that made the parameters is given per corner below.
+Records run of commit 3b170ab with uncommitted changes. `make records` reuses a corner's bench runs while their parameters.json exist, so the commit that made the parameters is given per corner below.
 
 ## Corners
 
@@ -11,10 +11,10 @@ Each corner's parameters come from the model bench (`python3 -m model.bench mode
 
 | Corner | Temperature | Noise run | Parameters made at | signoff sim | Bench peak SNDR | Bench noise |
 |---|---|---|---|---|---|---|
-| tt | 27 C | 105 C | ed1dad0 | exit 0 after 330 s | 87.06 dB | 10.86 uVrms |
-| ss_hot | 105 C | 105 C | ed1dad0 | exit 0 after 320 s | 86.70 dB | 10.41 uVrms |
-| ff_cold | -40 C | 105 C | ed1dad0 | exit 0 after 377 s | 87.16 dB | 11.40 uVrms |
-| ss_cold | -40 C | 105 C | ed1dad0 | exit 0 after 418 s | 87.12 dB | 10.41 uVrms |
+| tt | 27 C | 105 C | 3b170ab with uncommitted changes | exit 0 after 229 s | 86.81 dB | 10.86 uVrms |
+| ss_hot | 105 C | 105 C | 3b170ab with uncommitted changes | exit 0 after 203 s | 86.73 dB | 10.41 uVrms |
+| ff_cold | -40 C | 105 C | 3b170ab with uncommitted changes | exit 0 after 235 s | 87.29 dB | 11.40 uVrms |
+| ss_cold | -40 C | 105 C | 3b170ab with uncommitted changes | exit 0 after 270 s | 87.19 dB | 10.41 uVrms |
 
 ## SNDR against input level
 
@@ -26,49 +26,49 @@ The SNDR of one row moves with its noise draw, and the draw changes with the num
 
 | Corner | Peak of the sweep | At | Peak near -4 dBFS, 8 phases | Two-phase scatter (1 sigma) | Bench figure | Dynamic range | Overload |
 |---|---|---|---|---|---|---|---|
-| tt | 86.85 dB | -4 dBFS | 86.99 +/- 0.14 dB at -5 dBFS | 0.27 dB | 87.06 dB | 93.7 dB | -1 dBFS |
-| ss_hot | 87.22 dB | -4 dBFS | 86.60 +/- 0.13 dB at -4 dBFS | 0.25 dB | 86.70 dB | 93.0 dB | -1.5 dBFS |
-| ff_cold | 87.34 dB | -5 dBFS | 87.46 +/- 0.13 dB at -4 dBFS | 0.26 dB | 87.16 dB | 93.9 dB | -1.5 dBFS |
-| ss_cold | 87.29 dB | -4 dBFS | 87.45 +/- 0.13 dB at -4 dBFS | 0.26 dB | 87.12 dB | 94.3 dB | -1.5 dBFS |
+| tt | 87.38 dB | -4 dBFS | 87.30 +/- 0.16 dB at -4 dBFS | 0.33 dB | 86.81 dB | 93.6 dB | -1.5 dBFS |
+| ss_hot | 86.93 dB | -4 dBFS | 86.52 +/- 0.15 dB at -5 dBFS | 0.29 dB | 86.73 dB | 93.1 dB | -1.5 dBFS |
+| ff_cold | 87.31 dB | -4 dBFS | 87.23 +/- 0.15 dB at -5 dBFS | 0.29 dB | 87.29 dB | 93.7 dB | -1.5 dBFS |
+| ss_cold | 87.37 dB | -4 dBFS | 87.30 +/- 0.16 dB at -4 dBFS | 0.33 dB | 87.19 dB | 94.0 dB | -1.5 dBFS |
 
-The lowest peak near -4 dBFS is 86.60 dB at ss_hot, against the specification's 85 dB. The bench figure (the model bench's own two-phase peak over -6 to -3 dBFS from the same parameters) lies within 0.33 dB of the 8-phase peak, where a two-phase mean scatters by 0.25 to 0.27 dB. One row scatters by 0.36 to 0.38 dB (1 sigma). Over the levels of the range fit, the SNDR less the level spreads by at most 3.0 dB.
+The lowest peak near -4 dBFS is 86.52 dB at ss_hot, against the specification's 85 dB. The bench figure (the model bench's own two-phase peak over -6 to -3 dBFS from the same parameters) lies within 0.49 dB of the 8-phase peak, where a two-phase mean scatters by 0.29 to 0.33 dB. One row scatters by 0.41 to 0.47 dB (1 sigma). Over the levels of the range fit, the SNDR less the level spreads by at most 3.0 dB.
 
-Source: the model with the parameters of each corner's block simulations (extracted integ1), records run of commit ed1dad0 with uncommitted changes.
+Source: the model with the parameters of each corner's block simulations (extracted integ1), records run of commit 3b170ab with uncommitted changes.
 
 | Level (dBFS) | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| -100 | -10.53 | -8.13 | -9.38 | -8.92 |
-| -95 | -3.42 | -3.35 | -3.51 | -2.46 |
-| -90 | 1.89 | 1.66 | 1.71 | 2.39 |
-| -85 | 5.88 | 6.92 | 7.31 | 6.84 |
-| -80 | 14.60 | 13.72 | 14.67 | 14.97 |
-| -75 | 19.84 | 19.25 | 20.05 | 20.28 |
-| -70 | 24.92 | 23.99 | 24.59 | 25.27 |
-| -65 | 27.53 | 27.17 | 29.55 | 29.07 |
-| -60 | 32.34 | 32.02 | 32.02 | 32.69 |
-| -55 | 36.95 | 36.68 | 37.59 | 37.95 |
-| -50 | 43.42 | 42.17 | 43.49 | 43.48 |
-| -45 | 47.78 | 47.15 | 47.41 | 48.08 |
-| -40 | 53.56 | 53.38 | 54.18 | 54.78 |
-| -35 | 59.32 | 58.23 | 59.16 | 59.88 |
-| -30 | 64.07 | 63.66 | 64.49 | 64.99 |
-| -25 | 68.91 | 68.46 | 69.34 | 69.92 |
-| -20 | 74.48 | 73.70 | 74.60 | 75.04 |
-| -15 | 78.72 | 78.68 | 79.83 | 80.59 |
-| -10 | 83.73 | 83.90 | 84.11 | 84.20 |
-| -9 | 84.27 | 84.13 | 84.56 | 85.58 |
-| -8 | 85.34 | 84.67 | 85.67 | 86.04 |
-| -7 | 86.23 | 85.24 | 86.17 | 86.55 |
-| -6 | 86.78 | 86.15 | 86.96 | 86.98 |
-| -5 | 86.66 | 86.28 | 87.34 | 87.03 |
-| -4 | 86.85 | 87.22 | 86.75 | 87.29 |
-| -3 | 86.00 | 85.60 | 86.38 | 86.26 |
-| -2.5 | 85.20 | 84.29 | 85.22 | 85.50 |
-| -2 | 83.52 | 83.33 | 83.55 | 83.71 |
-| -1.5 | 80.92 | 80.41 | 80.95 | 80.54 |
-| -1 | 77.28 | 76.96 | 77.29 | 77.30 |
-| -0.5 | 71.11 | 70.96 | 71.08 | 71.08 |
-| 0 | 51.12 | 51.48 | 51.20 | 51.31 |
+| -100 | -8.02 | -9.42 | -8.58 | -9.85 |
+| -95 | -3.81 | -3.78 | -3.31 | -3.71 |
+| -90 | 1.13 | 1.82 | 1.42 | 0.40 |
+| -85 | 6.80 | 7.06 | 7.09 | 8.01 |
+| -80 | 13.76 | 13.72 | 14.65 | 15.39 |
+| -75 | 19.81 | 18.93 | 19.54 | 20.14 |
+| -70 | 24.75 | 23.42 | 24.70 | 25.15 |
+| -65 | 27.55 | 28.39 | 28.33 | 28.33 |
+| -60 | 32.50 | 32.10 | 32.22 | 32.41 |
+| -55 | 37.57 | 36.48 | 37.51 | 37.73 |
+| -50 | 43.27 | 42.35 | 42.73 | 42.47 |
+| -45 | 47.63 | 47.43 | 47.58 | 48.13 |
+| -40 | 53.67 | 53.52 | 53.83 | 54.28 |
+| -35 | 58.89 | 58.70 | 59.44 | 59.59 |
+| -30 | 63.82 | 63.59 | 64.14 | 64.38 |
+| -25 | 69.16 | 68.11 | 69.55 | 69.81 |
+| -20 | 74.75 | 73.90 | 74.46 | 74.73 |
+| -15 | 79.07 | 79.04 | 79.76 | 80.32 |
+| -10 | 83.60 | 83.26 | 83.88 | 84.50 |
+| -9 | 84.53 | 83.72 | 84.77 | 85.08 |
+| -8 | 85.17 | 85.26 | 86.11 | 85.72 |
+| -7 | 85.85 | 85.15 | 85.73 | 86.03 |
+| -6 | 86.72 | 86.63 | 87.07 | 86.74 |
+| -5 | 87.08 | 86.52 | 87.08 | 87.24 |
+| -4 | 87.38 | 86.93 | 87.31 | 87.37 |
+| -3 | 86.23 | 85.23 | 86.14 | 86.47 |
+| -2.5 | 85.37 | 84.49 | 85.32 | 85.39 |
+| -2 | 83.77 | 83.06 | 83.23 | 83.06 |
+| -1.5 | 80.36 | 80.66 | 80.69 | 80.57 |
+| -1 | 77.27 | 76.96 | 77.30 | 76.99 |
+| -0.5 | 71.05 | 71.01 | 71.05 | 71.13 |
+| 0 | 51.08 | 51.37 | 51.50 | 51.24 |
 
 ![SNDR against level](sndr_level.png)
 
@@ -80,20 +80,20 @@ The gain error, the offset and the INL come from the best-fit line over +/-0.8 V
 
 | Loop | Resonator | Gain error (ppm) | Offset (uV) | INL (ppm of FS = uV) | Resolution (uV) | Gain error over +/-0.9 V (ppm) | INL over +/-0.9 V (ppm) |
 |---|---|---|---|---|---|---|---|
-| tt | g | -330 | -0.0 | 95.9 | 3.30 | -416 | 318 |
-| tt | g = 0 | +88 | +0.1 | 1.0 | 0.44 | +88 | 1 |
-| ss_hot | g | -332 | +0.2 | 101.5 | 4.00 | -421 | 327 |
-| ss_hot | g = 0 | +84 | +0.1 | 6.9 | 0.49 | +80 | 10 |
-| ff_cold | g | -353 | +0.1 | 94.7 | 2.35 | -440 | 323 |
-| ff_cold | g = 0 | +67 | +0.1 | 0.7 | 0.41 | +67 | 1 |
-| ss_cold | g | -290 | +0.1 | 97.6 | 1.92 | -377 | 322 |
-| ss_cold | g = 0 | +126 | +0.1 | 1.5 | 0.39 | +125 | 2 |
+| tt | g | -333 | -0.0 | 95.6 | 1.82 | -419 | 319 |
+| tt | g = 0 | +85 | +0.1 | 1.0 | 0.45 | +84 | 1 |
+| ss_hot | g | -335 | +0.2 | 100.0 | 1.63 | -424 | 326 |
+| ss_hot | g = 0 | +81 | +0.1 | 7.0 | 0.50 | +77 | 9 |
+| ff_cold | g | -357 | -0.1 | 96.0 | 1.83 | -444 | 326 |
+| ff_cold | g = 0 | +63 | +0.1 | 0.7 | 0.41 | +63 | 1 |
+| ss_cold | g | -294 | +0.1 | 96.6 | 1.39 | -381 | 321 |
+| ss_cold | g = 0 | +122 | +0.1 | 1.5 | 0.39 | +121 | 2 |
 | ideal | g | -416 | -0.1 | 95.9 | 3.47 | -503 | 338 |
 | ideal | g = 0 | -0 | +0.0 | 0.0 | 0.04 | +0 | 0 |
 
-Source: the model with the parameters of each corner's block simulations (extracted integ1), and the ideal loop, records run of commit ed1dad0 with uncommitted changes.
+Source: the model with the parameters of each corner's block simulations (extracted integ1), and the ideal loop, records run of commit 3b170ab with uncommitted changes.
 
-The design review of the architecture (finding 9) gives a gain error of -490 ppm and an INL of 360 ppm for the ideal loop with g, and 40 ppm for g = 0, without stating the range of its sweep. The ideal loop here reads -416 ppm and 96 ppm over +/-0.8 V, and -503 ppm and 338 ppm over +/-0.9 V, so the review's figures match the wider range best. With the resonator the corners read -353 to -290 ppm of gain error and 95 to 101 ppm of INL over +/-0.8 V. With g = 0 they read +67 to +126 ppm and 1 to 7 ppm where the ideal loop is flat. The model adds finite OTA gain, the reference's droop, the chopper error and slewing to the ideal loop, and these sweeps do not separate them.
+The design review of the architecture (finding 9) gives a gain error of -490 ppm and an INL of 360 ppm for the ideal loop with g, and 40 ppm for g = 0, without stating the range of its sweep. The ideal loop here reads -416 ppm and 96 ppm over +/-0.8 V, and -503 ppm and 338 ppm over +/-0.9 V, so the review's figures match the wider range best. With the resonator the corners read -357 to -294 ppm of gain error and 96 to 100 ppm of INL over +/-0.8 V. With g = 0 they read +63 to +122 ppm and 1 to 7 ppm where the ideal loop is flat. The model adds finite OTA gain, the reference's droop, the chopper error and slewing to the ideal loop, and these sweeps do not separate them.
 
 ![DC transfer](dc_transfer.png)
 
@@ -103,12 +103,12 @@ The worst corner by peak SNDR (ss_hot) runs 524288 samples at -4 dBFS in bin 149
 
 | Phase | SNDR (dB) | SNR (dB) | THD (dBc) | H2 (dBc) | H3 (dBc) | H4 (dBc) | H5 (dBc) |
 |---|---|---|---|---|---|---|---|
-| 0 | 86.57 | 87.41 | -94.2 | -110.0 | -94.4 | -113.9 | -113.8 |
-| pi/3 | 86.13 | 87.28 | -92.5 | -112.3 | -92.7 | -109.6 | -111.2 |
+| 0 | 86.70 | 87.58 | -94.0 | -114.6 | -94.3 | -110.1 | -111.8 |
+| pi/3 | 85.93 | 87.03 | -92.4 | -112.5 | -92.6 | -109.8 | -110.1 |
 
-At phase 0 the largest harmonic is H3 at -94.4 dBc, and the harmonics together take 0.83 dB off the SNR.
+At phase 0 the largest harmonic is H3 at -94.3 dBc, and the harmonics together take 0.88 dB off the SNR.
 
-Source: the model with the parameters of the block simulations at ss_hot (extracted integ1), records run of commit ed1dad0 with uncommitted changes.
+Source: the model with the parameters of the block simulations at ss_hot (extracted integ1), records run of commit 3b170ab with uncommitted changes.
 
 ![Output spectrum at the worst corner](spectrum_worst.png)
 
@@ -118,11 +118,11 @@ Cs1 takes the input in ph1 and the reference in ph2, so each reference pin gives
 
 | Source resistance a pin | SNDR (dB), mean of 8 phases | Scatter (1 sigma) | H3 (dBc) |
 |---|---|---|---|
-| 0 (stiff) | 86.27 | 0.51 | -92.4 |
-| 10 ohm | 86.47 | 0.40 | -93.0 |
-| 50 ohm | 86.51 | 0.35 | -92.8 |
+| 0 (stiff) | 86.51 | 0.43 | -92.9 |
+| 10 ohm | 86.46 | 0.46 | -93.1 |
+| 50 ohm | 86.50 | 0.33 | -93.0 |
 
-Source: the model with the parameters of the block simulations at ss_hot (extracted integ1), records run of commit ed1dad0 with uncommitted changes.
+Source: the model with the parameters of the block simulations at ss_hot (extracted integ1), records run of commit 3b170ab with uncommitted changes.
 
 ## Noise estimate
 
@@ -131,16 +131,16 @@ The input-referred noise from 10 Hz to 20 kHz is the root sum square of three te
 | Corner | Temperature | kT/C (uV) | OTA1 and ph2 switches (uV) | integ2 (uV) | Total (uVrms) | Margin (uV) |
 |---|---|---|---|---|---|---|
 | tt | 105 C | 6.39 | 8.68 | 1.34 | 10.86 | 4.14 |
-| tt | 27 C | 5.69 | 7.58 | 1.19 | 9.55 |  |
-| ss_hot | 105 C | 6.09 | 8.35 | 1.28 | 10.41 | 4.59 |
+| tt | 27 C | 5.69 | 7.57 | 1.19 | 9.55 |  |
+| ss_hot | 105 C | 6.09 | 8.34 | 1.28 | 10.41 | 4.59 |
 | ff_cold | 105 C | 6.73 | 9.09 | 1.42 | 11.40 | 3.60 |
-| ff_cold | -40 C | 5.29 | 6.88 | 1.11 | 8.74 |  |
-| ss_cold | 105 C | 6.09 | 8.35 | 1.28 | 10.41 | 4.59 |
-| ss_cold | -40 C | 4.78 | 6.26 | 1.00 | 7.95 |  |
+| ff_cold | -40 C | 5.29 | 6.87 | 1.11 | 8.74 |  |
+| ss_cold | 105 C | 6.09 | 8.34 | 1.28 | 10.41 | 4.59 |
+| ss_cold | -40 C | 4.78 | 6.26 | 1.00 | 7.94 |  |
 
 The highest total at 105 C is 11.40 uVrms at ff_cold.
 
-Source: the noise estimate of the model_noise bench from each corner's block simulations (extracted integ1), records run of commit ed1dad0 with uncommitted changes.
+Source: the noise estimate of the model_noise bench from each corner's block simulations (extracted integ1), records run of commit 3b170ab with uncommitted changes.
 
 ![Noise terms at 105 C](noise.png)
 
@@ -150,19 +150,19 @@ The records ran in at most 4 worker processes at once, one thread each, and each
 
 | Record | Minutes |
 |---|---|
-| Model bench, tt (wall) | 5.5 |
-| Model bench, ss_hot (wall) | 5.3 |
-| Model bench, ff_cold (wall) | 6.3 |
-| Model bench, ss_cold (wall) | 7.0 |
+| Model bench, tt (wall) | 3.8 |
+| Model bench, ss_hot (wall) | 3.4 |
+| Model bench, ff_cold (wall) | 3.9 |
+| Model bench, ss_cold (wall) | 4.5 |
 | SNDR against level, tt | 0.2 |
-| SNDR near -4 dBFS at 8 phases, tt | 0.1 |
+| SNDR near -4 dBFS at 8 phases, tt | 0.2 |
 | SNDR against level, ss_hot | 0.2 |
-| SNDR near -4 dBFS at 8 phases, ss_hot | 0.1 |
+| SNDR near -4 dBFS at 8 phases, ss_hot | 0.2 |
 | SNDR against level, ff_cold | 0.2 |
-| SNDR near -4 dBFS at 8 phases, ff_cold | 0.1 |
+| SNDR near -4 dBFS at 8 phases, ff_cold | 0.2 |
 | SNDR against level, ss_cold | 0.2 |
-| SNDR near -4 dBFS at 8 phases, ss_cold | 0.1 |
-| DC transfer, tt, g | 0.2 |
+| SNDR near -4 dBFS at 8 phases, ss_cold | 0.2 |
+| DC transfer, tt, g | 0.3 |
 | DC transfer, tt, g = 0 | 0.2 |
 | DC transfer, ss_hot, g | 0.2 |
 | DC transfer, ss_hot, g = 0 | 0.2 |
@@ -174,7 +174,7 @@ The records ran in at most 4 worker processes at once, one thread each, and each
 | DC transfer, ideal, g = 0 | 0.1 |
 | Long spectrum, ss_hot | 0.5 |
 | Reference source, ss_hot | 0.4 |
-| all records, CPU | 3.8 |
+| all records, CPU | 4.4 |
 
 ## Failures
 
