@@ -2,8 +2,8 @@ settle: integ1 with integ2 as its load, 0.5 V step (u = +1, y = -1) in a ph2 tha
 
 * Trapezoidal steps of at most 1 ns: gear, which damps what it steps over, read the residual at
 * ss_hot as 151, 177, 182.5 and 183.7 uV with largest steps of 2, 1, 0.5 and 0.25 ns, while
-* trapezoidal steps read 178.5, 182.8 and 183.7 uV at 2, 1 and 0.5 ns (the simulation-time note,
-* largest step of the settle bench)
+* trapezoidal steps read 178.5, 182.8 and 183.7 uV at 2, 1 and 0.5 ns, all on the layout before its
+* finger change (the simulation-time note, largest step of the settle bench)
 .options reltol=1e-4 method=trap
 .param tper=195.3125n half={tper/2}
 

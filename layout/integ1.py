@@ -179,8 +179,8 @@ def draw_rppd(cell, nets, x, y, up, down):
 
 def row(y, parts, tie, well=False):
     """One row of devices with ties every TAP_EVERY um; returns the top of its band."""
-    # ties as tall as the row's tallest finger, so that no part of a device lies further than
-    # TAP_EVERY from one
+    # ties as tall as the row's tallest finger, so that no part of a device lies further from one
+    # than the latch-up rule's 20 um (LU.a)
     fingers = [float(p["w"][:-1]) / int(p["ng"]) for pcell, p, _ in parts if pcell in ("nmosHV", "pmosHV")]
     tap = ("ntap1" if well else "ptap1", dict(w="1u", l=f"{max([1.0, *fingers]):g}u"), tie)
     items, since = [], TAP_EVERY

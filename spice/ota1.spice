@@ -41,7 +41,8 @@ XMCASPP OUTP VBPC UPP AVDD sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81
 XMCASPN OUTN VBPC UPN AVDD sg13_hv_pmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 
 * pMOS sources, 80 uA, same density as the tail, over 3.8 kohm for the same reason; one finger
-* each, since their drains sit at the cascodes' low-impedance sources
+* each, for fewer extracted devices, since their larger drains sit at the cascodes' low-impedance
+* sources
 XMSRCP UPP VBP SRCDEGP AVDD sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XMSRCN UPN VBP SRCDEGN AVDD sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XRSRCDEGP AVDD SRCDEGP VSS rppd w=1u l=14.2u

@@ -147,7 +147,7 @@ Where the time goes in the run of 3b170ab, in wall minutes of each run read from
 | modulator_minus | tt | 19.4 | 19 |
 | comparator_decision | 20 mismatch samples at tt | 0.6 to 0.7 | 12 |
 | model (block simulations and the model) | 4 corners | 2.1 to 2.8 | 10 |
-| settle, in each of the two configurations, and under the planted bias fault | 12 runs | 0.9 to 1.6 | about 13 |
+| settle, in each of the two configurations, and under the planted bias fault | 12 runs | 0.9 to 2.7 | 19 |
 | flow (two threads) | once | 2.7 | 3 |
 | model_noise, and under the planted capacitor-unit fault | 8 runs | 0.3 to 0.4 | 3 |
 | loops, decimator and its fault, DRC, LVS, extraction, Python tests | | | about 3 |
@@ -164,7 +164,7 @@ What each change did. The first rows are against the run of 3beb2ef (61.5 wall a
 | KLU in the offset bench (tried, not kept) | Two samples at tt had not finished after 20 minutes against 7.2 for the bench's Sparse solver |
 | The model's settle block runs its transient once (it ran twice) | 84 s against 166 s at ss_hot, in each model and modulator run |
 | The comparator's bisection trials at a largest step of 2 ns (0.2 ns before), the same figures | 38 to 44 s a sample against 74 s |
-| The switches and OTA1's sources and tail in fewer fingers (147 to 119 extracted MOS devices) | 74.9 s against 80.3 s for a 48-cycle offset run (11 % in a copy of the extraction with the same fingers merged) |
+| The switches and OTA1's sources and tail in fewer fingers (147 to 119 extracted MOS devices) | 74.9 s against 80.3 s for a 48-cycle offset run (11 % in a copy of the old extraction with a larger set merged, the folding-node sinks among them) |
 | Trapezoidal steps in the offset bench | 12 to 16 % less than gear in a loaded batch of six samples, 22 % in an idle 48-cycle run |
 | Trapezoidal steps of at most 1 ns in settle (a truer figure, see Results) | 68 s against 84 s at ss_hot |
 | Grounded Metal4 strips between the tracks and the risers (tried on a copy, not kept) | The extraction kept 1,446 or 1,177 of its 1,449 net-to-net capacitors, which are what costs (`doc/simulation_time.md`) |

@@ -118,6 +118,6 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 
 **DC gain sweep on a second solution.** With the noise probes added to loops, the DC gain sweep at ss_hot started at -0.5 V on a second solution of the bench's DC loops, with OTA1's input 0.25 V off for the first five points, and the gain read there divided by zero. The sweep now runs out from the balanced point in two halves, so each half starts where the loops hold, and the minimum gain is taken over both.
 
-**Settle read through gear's damping.** The settle bench took gear steps of at most 1 ns and read 177.0 uV at ss_hot. Smaller steps moved it to 182.5 uV at 0.5 ns and 183.7 uV at 0.25 ns, while a tighter reltol and breakpoints at the two reads did not move it, so the figure was 4 % low from the damping of gear's steps, not from the Newton tolerance or the interpolation. An earlier comparison of largest steps (under "Maximum step equal to the output step") had looked only at whether figures moved by more than 1 uV, and had not tried steps below 1 ns. The bench now takes trapezoidal steps of at most 1 ns, which read 182.8 uV on the same netlist, within 1.3 uV of the 0.5 ns figure of both methods (`doc/simulation_time.md`).
+**Settle read through gear's damping.** The settle bench took gear steps of at most 1 ns and read 177.0 uV at ss_hot. Smaller steps moved it to 182.5 uV at 0.5 ns and 183.7 uV at 0.25 ns, while a tighter reltol and breakpoints at the two reads did not move it, so the figure was 4 % low from the damping of gear's steps, not from the Newton tolerance or the interpolation. The earlier note on largest steps ("Maximum step equal to the output step") says only that the figures moved by less than 1 uV where they were compared, and names no run below 1 ns. The bench now takes trapezoidal steps of at most 1 ns, which read 182.8 uV on the same netlist, within 1.3 uV of the 0.5 ns figure of both methods (`doc/simulation_time.md`).
 
-**Settle block run twice.** The model's block simulations appended a control block with `run` to the settle deck, which holds a .tran line, and ngspice -b then ran the transient a second time after the control block: every blocks/settle/run.log held two analyses, and the block took 166 s at ss_hot for 84 s of work. The control block now ends with `quit`, and the figures and the step file are the same.
+**Settle block run twice.** The model's block simulations appended a control block with `run` to the settle deck, which holds a .tran line, and ngspice -b then ran the transient a second time after the control block: the settle block of the ss_hot records (make records of ed1dad0) held two analyses in its run.log and took 166 s for 84 s of work, while the other block decks of that run held just their own analyses (capacitors one, loops twelve, the comparator twenty-nine). The control block now ends with `quit`, and the figures and the step file are the same.

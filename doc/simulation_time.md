@@ -127,11 +127,11 @@ The runs of this section are short offset runs, 48 cycles from the supply ramp, 
 | capacitors under 1 fF left out (289 kept) | 67.8 | 18,155 |
 | every net-to-net capacitor moved to VSS on both nets | 59.9 | 17,408 |
 | only the capacitors between two clock nets moved to VSS | 76.2 | 18,077 |
-| the fingers that the layout may merge without touching a folding node or a cascode merged (147 to 110) | 71.5 | |
+| the fingers of every device but the input pair, its dummies and the cascodes merged, the folding-node sinks among them (147 to 110) | 71.5 | |
 | KLU | over 180, stopped | |
 | gear with maxord 3 or 4 | 88.9 and 86.2, against 90.6 in the same batch | 18,213, the same points |
 
-The cost of a time point follows the coupling between nets more than the number of capacitors: moving every net-to-net capacitor to VSS saves as much as leaving all of them out, because what costs is the fill of the sparse matrix that couples nets. Magic couples every pair of nets within its 8 um side halo, and the riser bus and the gate buses bring most nets that near. Grounded Metal4 strips over the Metal3 tracks where they cross the risers, with the risers moved to Metal5, were tried on a copy of the layout script: narrow strips left the count of net-to-net capacitors at 1,446 (each now 1 to 3 aF instead of about 25 aF), and strips a full track pitch wide left 1,177, so the layout was not changed that way. The devices are the other lever, and the layout now draws the switches and OTA1's sources and tail with fewer fingers (119 extracted MOS devices); the offset deck of the new extraction took 74.9 s in the same kind of run.
+The cost of a time point follows the coupling between nets more than the number of capacitors: moving every net-to-net capacitor to VSS saves as much as leaving all of them out, because what costs is the fill of the sparse matrix that couples nets. Magic couples every pair of nets within its 8 um side halo, and the riser bus and the gate buses bring most nets that near. Grounded Metal4 strips over the Metal3 tracks where they cross the risers, with the risers moved to Metal5, were tried on a copy of the layout script: narrow strips left the count of net-to-net capacitors at 1,446 (those between SUMP and the clock nets now 1 to 3 aF instead of about 25 aF), and strips a full track pitch wide left 1,177, so the layout was not changed that way. The devices are the other lever, and the layout now draws the switches and OTA1's sources and tail with fewer fingers (119 extracted MOS devices); the offset deck of the new extraction took 74.9 s in the same kind of run.
 
 ## Largest step of the comparator's bisection
 
