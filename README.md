@@ -13,7 +13,7 @@ CLK --> [clkgen: ph1, ph1e, ph2, ph2e, input and output chopper phases, DAC sele
 
 ## Results
 
-The figures below come from one local run of `.ci/run` on a clean clone of commit 3b170ab (2026-12-23, empty HOME, 8-core AMD EPYC at 2.45 GHz, nothing else running), in which both configurations read `SIGNOFF PASS`. The commits after 3b170ab change only documents, the pending list, the pictures and the records. Each row holds at every corner (tt, ss_hot, ff_cold, ss_cold) unless it names one, and the margin is taken at the worst corner. The source says how the figure was made: the model (`model/modulator.py`, with its parameters from block simulations at the same corner on integ1's extracted layout and the other blocks' schematics), the transistors with integ1 as its extracted layout (each run's cells.spice holds Magic's extraction of integ1, although signoff's own table for this configuration, whose kind is models, labels every row "schematic"), the schematic alone, or the logic. Where a figure scatters, the last column but one gives its 1 sigma.
+The figures below come from one local run of `.ci/run` on a clean clone of commit 3b170ab (2026-12-23, empty HOME, 8-core AMD EPYC at 2.45 GHz, nothing else running), in which both configurations read `SIGNOFF PASS`. The commits after 3b170ab change only documents, the pending list, the pictures, the records and comments; a second clean-clone run of commit 5069cba gave the same figures (see Run time). Each row holds at every corner (tt, ss_hot, ff_cold, ss_cold) unless it names one, and the margin is taken at the worst corner. The source says how the figure was made: the model (`model/modulator.py`, with its parameters from block simulations at the same corner on integ1's extracted layout and the other blocks' schematics), the transistors with integ1 as its extracted layout (each run's cells.spice holds Magic's extraction of integ1, although signoff's own table for this configuration, whose kind is models, labels every row "schematic"), the schematic alone, or the logic. Where a figure scatters, the last column but one gives its 1 sigma.
 
 | Row | Limit | Worst figure | Where | Margin | Scatter | Source |
 |---|---|---|---|---|---|---|
@@ -136,7 +136,7 @@ The modulator benches drive the inputs through 100 ohm and 1 nF, the reference t
 
 ## Run time
 
-The last full run of `.ci/run` was on a clean clone of commit 3b170ab, with an empty HOME, on this 8-core AMD EPYC at 2.45 GHz with no other load, 2026-12-23. It took 34.7 minutes of wall time and 253.8 CPU minutes in all (user and system time of every process it started, read with `/usr/bin/time -v`), and `make test` took 34 of those minutes. The aims are at most 30 minutes on 8 cores, at most 75 minutes on an 8-core machine at 2.0 GHz (about 40 minutes on this one), and at most 160 CPU minutes. A clean-clone run of commit 39a426b took 108.0 minutes and 688.6 CPU minutes on an 8-core AMD EPYC at 2.0 GHz, 1.8 times the 61.5 and 379.3 of commit 3beb2ef on this machine, so the present run would take about 62 minutes there, inside the 75-minute aim. It misses the 30-minute and the 160 CPU-minute aims, and a 2-core machine at 2.0 GHz would need about 230 minutes, over CI's 120-minute limit; the pending row simulation_time carries those misses.
+The last full run of `.ci/run` was on a clean clone of commit 5069cba, with an empty HOME, on this 8-core AMD EPYC at 2.45 GHz with no other load, 2026-12-23. It took 32.7 minutes of wall time and 242.5 CPU minutes in all (user and system time of every process it started, read with `/usr/bin/time -v`), and `make test` took 32 of those minutes; both configurations read `SIGNOFF PASS` with the same figures as the run of 3b170ab in Results, which took 34.7 and 253.8 minutes, so the two bracket the machine's scatter. The aims are at most 30 minutes on 8 cores, at most 75 minutes on an 8-core machine at 2.0 GHz (about 40 minutes on this one), and at most 160 CPU minutes. A clean-clone run of commit 39a426b took 108.0 minutes and 688.6 CPU minutes on an 8-core AMD EPYC at 2.0 GHz, 1.8 times the 61.5 and 379.3 of commit 3beb2ef on this machine, so the present runs would take about 59 to 62 minutes there, inside the 75-minute aim. They miss the 30-minute and the 160 CPU-minute aims, and a 2-core machine at 2.0 GHz would need about 220 to 230 minutes, over CI's 120-minute limit; the pending row simulation_time carries those misses.
 
 Where the time goes in the run of 3b170ab, in wall minutes of each run read from its files. Eight runs shared the eight cores for most of the run, and both configurations ran side by side.
 
