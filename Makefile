@@ -73,7 +73,7 @@ clean:
 
 # Each block's shortest bench once at the crossings of the ranges, outside CI. The mismatch
 # rows stay at their own corner, so the crossings run without samples.
-CROSSINGS := ss_cold,ff_hot_low,ff_wcs_cold,ss_bcs_hot
+CROSSINGS := ss_cold,ff_hot_low,ff_wcs_cold,ss_bcs_hot,ff_hot_high,ss_avdd_high_dvdd_low,ff_avdd_low_dvdd_high
 CROSSING_BENCHES := bias_op loops settle comparator_decision clkgen_phases levelshift_delay
 
 .PHONY: crossings
@@ -84,3 +84,13 @@ crossings:
 			--out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 || status=1; \
 		cat build/crossings/$$bench.txt; \
 	done; exit $$status
+
+# The offset row's 20 samples where the switches' charge is largest, outside CI (doc/offset_conditions.md)
+OFFSET_CORNERS := ff_hot_high,ff_cold
+
+.PHONY: offset-worst
+offset-worst: layout
+	mkdir -p build/offset_worst
+	$(SIGNOFF) sim crossings/gulchop_crossings.toml offset --corner $(OFFSET_CORNERS) --samples 20 -j 5 \
+		--out build/offset_worst/run > build/offset_worst/run.txt 2>&1; status=$$?; \
+		cat build/offset_worst/run.txt; exit $$status
