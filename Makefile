@@ -85,12 +85,18 @@ crossings:
 		cat build/crossings/$$bench.txt; \
 	done; exit $$status
 
-# The offset row's 20 samples where the switches' charge is largest, outside CI (doc/offset_conditions.md)
-OFFSET_CORNERS := ff_hot_high,ff_cold
+# The offset row's 20 samples where the switches' charge is largest, beside tt, and the comparator's
+# offset with the same seeds, outside CI (doc/offset_conditions.md)
+OFFSET_CORNERS := tt,ff_cold,ff_hot_high
 
 .PHONY: offset-worst
 offset-worst: layout
 	mkdir -p build/offset_worst
+	echo "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')" > build/offset_worst/commit
+	status=0; \
+	$(SIGNOFF) sim crossings/gulchop_crossings.toml comparator_decision --corner $(OFFSET_CORNERS) --samples 20 -j 5 \
+		--out build/offset_worst/comparator > build/offset_worst/comparator.txt 2>&1 || status=1; \
 	$(SIGNOFF) sim crossings/gulchop_crossings.toml offset --corner $(OFFSET_CORNERS) --samples 20 -j 5 \
-		--out build/offset_worst/run > build/offset_worst/run.txt 2>&1; status=$$?; \
-		cat build/offset_worst/run.txt; exit $$status
+		--out build/offset_worst/offset > build/offset_worst/offset.txt 2>&1 || status=1; \
+	$(PYTHON) benches/offset_conditions.py build/offset_worst doc/offset_conditions.md || status=1; \
+	cat doc/offset_conditions.md; exit $$status
