@@ -33,8 +33,9 @@ VINN vinn_src 0 PWL(0 0 {ramp} {1.65-u/2})
 RINN vinn_src vinn 100
 CINN vinn 0 1n
 
-* bias current from AVDD, 10 Meg and 1 pF across it
-IBIAS avdd ibias PWL(0 0 {ramp} 10u)
+* bias current from AVDD, 10 uA nominal (moved by --at ibias=...), 10 Meg and 1 pF across it
+.param ibias=10u
+IBIAS avdd ibias PWL(0 0 {ramp} {ibias})
 RBIAS avdd ibias 10Meg
 CBIAS avdd ibias 1p
 

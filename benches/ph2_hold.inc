@@ -1,9 +1,10 @@
 * Supplies, bias and phases held in ph2 with the chopper direct, for the AC and noise benches
 
-* supplies and bias current
+* supplies and bias current, 10 uA nominal, moved by --at ibias=...
 VAVDD avdd_source 0 {vdd}
 RAVDD avdd_source avdd 0.5
-IBIAS 0 ibias 10u
+.param ibias=10u
+IBIAS 0 ibias {ibias}
 RIBIAS ibias 0 10Meg
 CIBIAS ibias 0 1p
 

@@ -12,8 +12,10 @@ VAVDD AVDD_SRC 0 PWL(0 0 {ramp} {vdd})
 RAVDD AVDD_SRC AVDD 0.5
 VVSS VSS 0 0
 
-* bias current, 10 uA into the pin
-IBIAS VSS IBIAS PWL(0 0 {ramp} 10u)
+* bias current into the pin, 10 uA nominal; signoff sim ... --at ibias=9u moves it (the corner's
+* parameters come after the deck, so theirs is the value that holds)
+.param ibias=10u
+IBIAS VSS IBIAS PWL(0 0 {ramp} {ibias})
 RIBIAS IBIAS VSS 10Meg
 CIBIAS IBIAS VSS 1p
 XBIAS AVDD VSS IBIAS VBP VBPC VBN VBNC VCMI VCMO bias
