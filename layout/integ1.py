@@ -302,8 +302,8 @@ def small_caps(y):
     """OTA1's CMFB and lead capacitors and Cg, each beside its twin, Cg next to the risers."""
     caps = [(8.2, "SHARE2_TOPP", "SHARE2_BOTP"), (8.2, "SHARE2_TOPN", "SHARE2_BOTN"),
             (8.2, "SHARE1_TOPP", "SHARE1_BOTP"), (8.2, "SHARE1_TOPN", "SHARE1_BOTN"),
-            (11.5, "OTAOUTP", "CMSENSE"), (11.5, "OTAOUTN", "CMSENSE"), (16.3, "OTAOUTP", "LEADP"),
-            (16.3, "OTAOUTN", "LEADN"), (2.015, "RIGHTN", "GLEFTP"), (2.015, "RIGHTP", "GLEFTN")]
+            (11.5, "OTAOUTP", "CMSENSE"), (11.5, "OTAOUTN", "CMSENSE"), (18.2, "OTAOUTP", "LEADP"),
+            (18.2, "OTAOUTN", "LEADN"), (2.015, "RIGHTN", "GLEFTP"), (2.015, "RIGHTP", "GLEFTN")]
     x, placed = RIGHT - sum(size + 6.0 for size, *_ in caps), []
     for size, top_net, bottom_net in caps:
         placed.append((size, x, top_net, bottom_net))
@@ -419,23 +419,23 @@ PAIR = [DUMMY] + [PAIR_A, PAIR_B, PAIR_B, PAIR_A] * 2 + [DUMMY]
 LEAD_P = ("rppd", dict(w="1u", l="7.5u"), ("LEADP", "VSS"))
 LEAD_N = ("rppd", dict(w="1u", l="7.5u"), ("LEADN", "VSS"))
 TRIM = ("rppd", dict(w="1u", l="1u"), ("CMSENSE", "CMC"))
-SINK_DEGENERATION_P = ("rppd", dict(w="1u", l="16u"), ("DEGP", "VSS"))
-SINK_DEGENERATION_N = ("rppd", dict(w="1u", l="16u"), ("DEGN", "VSS"))
+SINK_DEGENERATION_P = ("rppd", dict(w="1.2u", l="16u"), ("DEGP", "VSS"))
+SINK_DEGENERATION_N = ("rppd", dict(w="1.2u", l="16u"), ("DEGN", "VSS"))
 REFERENCE_DEGENERATION = [("rppd", dict(w="1u", l="14.2u"), nets)
                           for nets in (("AVDD", "REFDEG4"), ("REFDEG4", "REFDEG3"), ("REFDEG3", "REFDEG2"),
                                        ("REFDEG2", "REFDEG1"))]
-SOURCE_DEGENERATION_P = ("rppd", dict(w="1u", l="14.2u"), ("AVDD", "SRCDEGP"))
-SOURCE_DEGENERATION_N = ("rppd", dict(w="1u", l="14.2u"), ("AVDD", "SRCDEGN"))
-TAIL_DEGENERATION = ("rppd", dict(w="2u", l="14.2u"), ("AVDD", "DEGTAIL"))
+SOURCE_DEGENERATION_P = ("rppd", dict(w="1.2u", l="14.2u"), ("AVDD", "SRCDEGP"))
+SOURCE_DEGENERATION_N = ("rppd", dict(w="1.2u", l="14.2u"), ("AVDD", "SRCDEGN"))
+TAIL_DEGENERATION = ("rppd", dict(w="2.4u", l="14.2u"), ("AVDD", "DEGTAIL"))
 OTA_P = tgates("p", 2, 0.45, 1, REFRESH_P) + [
-    mos("p", 40, 0.5, 2, "UPP", "VBPC", "OTAOUTP"), mos("p", 40, 1, 1, "SRCDEGP", "VBP", "UPP"),
-    mos("p", 80, 1, 2, "DEGTAIL", "VBP", "TAIL"),
-    mos("p", 40, 1, 1, "SRCDEGN", "VBP", "UPN"), mos("p", 40, 0.5, 2, "UPN", "VBPC", "OTAOUTN"),
+    mos("p", 40, 0.5, 2, "UPP", "VBPC", "OTAOUTP"), mos("p", 48, 1, 1, "SRCDEGP", "VBP", "UPP"),
+    mos("p", 96, 1, 2, "DEGTAIL", "VBP", "TAIL"),
+    mos("p", 48, 1, 1, "SRCDEGN", "VBP", "UPN"), mos("p", 40, 0.5, 2, "UPN", "VBPC", "OTAOUTN"),
     mos("p", 10, 1, 1, "REFDEG1", "VBP", "REFMID"), mos("p", 10, 0.5, 1, "CMREF", "VBPC", "REFMID")]
 OTA_N = tgates("n", 1, 0.45, 1, REFRESH_N) + [
     LEAD_P, SOURCE_DEGENERATION_P, SINK_DEGENERATION_P, mos("n", 40, 1, 2, "FOLDP", "VBNC", "OTAOUTP"),
-    mos("n", 32, 2, 2, "VSS", "CMC", "FOLDP"), mos("n", 32, 2, 2, "DEGP", "VBN", "FOLDP"), TAIL_DEGENERATION,
-    mos("n", 32, 2, 2, "DEGN", "VBN", "FOLDN"), mos("n", 32, 2, 2, "VSS", "CMC", "FOLDN"),
+    mos("n", 38.4, 2, 2, "VSS", "CMC", "FOLDP"), mos("n", 38.4, 2, 2, "DEGP", "VBN", "FOLDP"), TAIL_DEGENERATION,
+    mos("n", 38.4, 2, 2, "DEGN", "VBN", "FOLDN"), mos("n", 38.4, 2, 2, "VSS", "CMC", "FOLDN"),
     mos("n", 40, 1, 2, "FOLDN", "VBNC", "OTAOUTN"), SINK_DEGENERATION_N, SOURCE_DEGENERATION_N, LEAD_N, TRIM,
     mos("n", 8, 2, 1, "VSS", "CMREF", "CMREF"), *REFERENCE_DEGENERATION]
 

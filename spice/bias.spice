@@ -18,7 +18,7 @@ XRVBNSRCDEG AVDD VBNSRCDEG VSS rppd w=1u l=115u
 XMVBNCASP VBN VBPC PMIDN AVDD sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMVBNCAS VBN VBNC NMIDN VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMVBNDIODE NMIDN VBN VBNDEG VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* eight times the degeneration of OTA1's fixed sinks, which carry 80 uA
+* 9.6 times the degeneration of OTA1's fixed sinks, which carry 96 uA, 9.6 times this diode's
 XRVBNDEG VBNDEG VSS VSS rppd w=2u l=256u
 
 * VBNC: weak nMOS diode over the sinks' degeneration, so that the folding nodes follow what
