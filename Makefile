@@ -94,3 +94,19 @@ offset-worst: layout
 	$(SIGNOFF) sim crossings/gulchop_crossings.toml offset --corner $(OFFSET_CORNERS) --samples 20 -j 5 \
 		--out build/offset_worst/run > build/offset_worst/run.txt 2>&1; status=$$?; \
 		cat build/offset_worst/run.txt; exit $$status
+
+# settle and the model bench at both ends of the bias current's tolerance (IBIAS 10 uA +/-10 %,
+# an on-chip reference) at every corner of the configuration, outside CI: doc/bias_tolerance.md.
+# The benches take IBIAS as .param ibias, which --at sets after the deck.
+IBIAS_ENDS := 9u,11u
+
+.PHONY: bias-tolerance
+bias-tolerance: layout
+	rm -rf build/bias_tolerance; mkdir -p build/bias_tolerance
+	echo "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')" > build/bias_tolerance/commit
+	start=$$(date +%s); \
+	$(SIGNOFF) sim signoff/gulchop.toml settle model --at ibias=$(IBIAS_ENDS) -j 2 \
+		--out build/bias_tolerance/run > build/bias_tolerance/run.txt 2>&1; status=$$?; \
+	echo "exit $$status after $$(( $$(date +%s) - start )) s" > build/bias_tolerance/status; \
+	cat build/bias_tolerance/run.txt; \
+	$(PYTHON) -m model.bias_tolerance build/bias_tolerance doc/bias_tolerance.md && exit $$status
