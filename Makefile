@@ -100,3 +100,19 @@ offset-worst: layout
 		--out build/offset_worst/offset > build/offset_worst/offset.txt 2>&1 || status=1; \
 	$(PYTHON) benches/offset_conditions.py build/offset_worst doc/offset_conditions.md || status=1; \
 	cat doc/offset_conditions.md; exit $$status
+
+# settle and the model bench at both ends of the bias current's tolerance (IBIAS 10 uA +/-10 %,
+# an on-chip reference) at every corner of the configuration, outside CI: doc/bias_tolerance.md.
+# The benches take IBIAS as .param ibias, which --at sets after the deck.
+IBIAS_ENDS := 9u,11u
+
+.PHONY: bias-tolerance
+bias-tolerance: layout
+	rm -rf build/bias_tolerance; mkdir -p build/bias_tolerance
+	echo "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')" > build/bias_tolerance/commit
+	start=$$(date +%s); \
+	$(SIGNOFF) sim signoff/gulchop.toml settle model --at ibias=$(IBIAS_ENDS) -j 2 \
+		--out build/bias_tolerance/run > build/bias_tolerance/run.txt 2>&1; status=$$?; \
+	echo "exit $$status after $$(( $$(date +%s) - start )) s" > build/bias_tolerance/status; \
+	cat build/bias_tolerance/run.txt; \
+	$(PYTHON) -m model.bias_tolerance build/bias_tolerance doc/bias_tolerance.md && exit $$status
