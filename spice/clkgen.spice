@@ -1,6 +1,6 @@
 * Clock generator for the modulator
 
-.subckt clkgen AVDD VSS CLK BIT PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CA CAB CB CBB CAO CAOB CBO CBOB DACP DACPB DACN DACNB STROBE DCLK
+.subckt clkgen AVDD VSS CLK BIT PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CA CAB CB CBB CAO CAOB CBO CBOB DACP DACPB DACN DACNB STROBE DCLK VGATE
 
 XCLKB AVDD VSS CLK CLKB clkgen_inv wn=1u wp=2u
 
@@ -15,14 +15,18 @@ XON2 AVDD VSS PH2B ON2 clkgen_slowinv wn=0.3u lnmos=14u wp=1u lpmos=0.45u
 * switches turn off before the nMOS ones.
 XDRV1EB AVDD VSS EARLY1 PH1EB clkgen_driver wn=4u wp=8u
 XPRE1E AVDD VSS EARLY1 PRE1E clkgen_inv wn=1.5u wp=3u
-XDRV1E AVDD VSS PRE1E PH1E clkgen_driver wn=4u wp=8u
+* PH1E, CA and CB drive only nMOS gates whose sources sit at VCMI, so their drivers run from
+* the gate rail, which limits the channel charge of those switches at high AVDD. Every gate in
+* here takes an AVDD-level copy instead.
+XDRV1E VGATE VSS PRE1E PH1E clkgen_driver wn=4u wp=8u
+XCOPY1E AVDD VSS PRE1E PH1EL clkgen_inv wn=1u wp=2u
 XDRV2EB AVDD VSS EARLY2 PH2EB clkgen_driver wn=4u wp=8u
 XPRE2E AVDD VSS EARLY2 PRE2E clkgen_inv wn=1.5u wp=3u
 XDRV2E AVDD VSS PRE2E PH2E clkgen_driver wn=4u wp=8u
 
 * Late phases, tapped from the loaded early net. The weak pMOS delays only the falling edge,
 * which gives the early fall of PH1E and PH2E.
-XSLOW1 AVDD VSS PH1E SLOW1 clkgen_slowinv wn=1u lnmos=0.45u wp=0.5u lpmos=4u
+XSLOW1 AVDD VSS PH1EL SLOW1 clkgen_slowinv wn=1u lnmos=0.45u wp=0.5u lpmos=4u
 XLATE1 AVDD VSS SLOW1 LATE1 clkgen_inv wn=2u wp=4u
 XDRV1B AVDD VSS LATE1 PH1B clkgen_driver wn=4u wp=8u
 XPRE1 AVDD VSS LATE1 PRE1 clkgen_inv wn=2u wp=4u
@@ -58,23 +62,25 @@ XKEEP AVDD VSS STATEB STATE clkgen_slowinv wn=0.3u lnmos=2u wp=0.6u lpmos=2u
 
 * Chopper phases. The weak series pMOS of each NOR delay the turn-on after the other phase
 * has fallen.
-XGATEA AVDD VSS STATEB CB GATEA clkgen_nor2 wn=1u wp=0.5u lp=0.8u
-XGATEB AVDD VSS STATE CA GATEB clkgen_nor2 wn=1u wp=0.5u lp=0.8u
+XGATEA AVDD VSS STATEB CBL GATEA clkgen_nor2 wn=1u wp=0.5u lp=0.8u
+XGATEB AVDD VSS STATE CAL GATEB clkgen_nor2 wn=1u wp=0.5u lp=0.8u
 XDRVCAB AVDD VSS GATEA CAB clkgen_inv wn=2u wp=4u
 XPRECA AVDD VSS GATEA PRECA clkgen_inv wn=1u wp=2u
-XDRVCA AVDD VSS PRECA CA clkgen_inv wn=2u wp=4u
+XDRVCA VGATE VSS PRECA CA clkgen_inv wn=2u wp=4u
+XCOPYCA AVDD VSS PRECA CAL clkgen_inv wn=2u wp=4u
 XDRVCBB AVDD VSS GATEB CBB clkgen_inv wn=2u wp=4u
 XPRECB AVDD VSS GATEB PRECB clkgen_inv wn=1u wp=2u
-XDRVCB AVDD VSS PRECB CB clkgen_inv wn=2u wp=4u
+XDRVCB VGATE VSS PRECB CB clkgen_inv wn=2u wp=4u
+XCOPYCB AVDD VSS PRECB CBL clkgen_inv wn=2u wp=4u
 
 * Output chopper phases, two stages behind the input chopper's, so the output gates break
 * 0.5 to 1 ns after the input gates and remake after them too. The first stage is long to
 * give that lag.
-XPRECAO AVDD VSS CA CAON clkgen_slowinv wn=0.5u lnmos=1u wp=1u lpmos=1u
+XPRECAO AVDD VSS CAL CAON clkgen_slowinv wn=0.5u lnmos=1u wp=1u lpmos=1u
 XDRVCAO AVDD VSS CAON CAO clkgen_inv wn=2u wp=4u
 XPRECAOB AVDD VSS CAB CABN clkgen_slowinv wn=0.5u lnmos=1u wp=1u lpmos=1u
 XDRVCAOB AVDD VSS CABN CAOB clkgen_inv wn=2u wp=4u
-XPRECBO AVDD VSS CB CBON clkgen_slowinv wn=0.5u lnmos=1u wp=1u lpmos=1u
+XPRECBO AVDD VSS CBL CBON clkgen_slowinv wn=0.5u lnmos=1u wp=1u lpmos=1u
 XDRVCBO AVDD VSS CBON CBO clkgen_inv wn=2u wp=4u
 XPRECBOB AVDD VSS CBB CBBN clkgen_slowinv wn=0.5u lnmos=1u wp=1u lpmos=1u
 XDRVCBOB AVDD VSS CBBN CBOB clkgen_inv wn=2u wp=4u
@@ -83,14 +89,17 @@ XDRVCBOB AVDD VSS CBBN CBOB clkgen_inv wn=2u wp=4u
 CWPH1 PH1 VSS 20f
 CWPH1B PH1B VSS 20f
 CWPH1E PH1E VSS 20f
+CWPH1EL PH1EL VSS 5f
 CWPH1EB PH1EB VSS 20f
 CWPH2 PH2 VSS 20f
 CWPH2B PH2B VSS 20f
 CWPH2E PH2E VSS 20f
 CWPH2EB PH2EB VSS 20f
 CWCA CA VSS 10f
+CWCAL CAL VSS 5f
 CWCAB CAB VSS 10f
 CWCB CB VSS 10f
+CWCBL CBL VSS 5f
 CWCBB CBB VSS 10f
 CWCAO CAO VSS 10f
 CWCAOB CAOB VSS 10f
