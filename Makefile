@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := build/signoff/gulchop.sim.modulator/spec/modulator/tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all modulator test pytest signoff corners layout layout-plot flow records clean
+.PHONY: all modulator test pytest signoff corners layout layout-plot flow records phases clean
 
 all: modulator
 
@@ -67,6 +67,18 @@ records: layout
 		  status=$$?; echo "exit $$status after $$(( $$(date +%s) - start )) s" > $$folder.status ) & \
 	done; wait
 	$(PYTHON) -m model.records build/records doc
+
+# clkgen's edges at every corner of both configurations, one clkgen_phases run each, into the
+# committed table that the integrator benches and the model read (benches/clock_timing.txt), outside
+# CI. The table is written from whatever ran, and a missed row still fails the target.
+phases:
+	rm -rf build/phases
+	mkdir -p build/phases
+	@status=0; $(SIGNOFF) sim crossings/gulchop_crossings.toml clkgen_phases --samples 0 -j 1 \
+		--corner $$($(PYTHON) -m benches.clock_table corners) --out build/phases/run > build/phases/run.txt 2>&1 || status=1; \
+		cat build/phases/run.txt; \
+		$(PYTHON) -m benches.clock_table write build/phases/run/spec/clkgen_phases || status=1; \
+		exit $$status
 
 clean:
 	rm -rf build

@@ -312,4 +312,15 @@ CDACNB DACNB VSS 150f
 .meas tran icmp_a AVG i(VAVDD) FROM={t0+2*tper} TO={t0+6*tper}
 .meas tran iavdd_comparator_ua PARAM='-icmp_a*1e6'
 
+* Waveforms of the phases for the edge times, which benches/clock_edges.py reads after the run.
+* The control block runs the .tran and quits, since ngspice -b would otherwise run it again.
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata clkgen_phases.dat v(clk) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(dacp) v(dacpb) v(dacn) v(dacnb) v(ca) v(cab) v(cb) v(cbb) v(cao) v(caob) v(cbo) v(cbob)
+quit
+.endc
+
 .end

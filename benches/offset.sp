@@ -28,7 +28,8 @@ RREFN REF_SRC REFN 50
 RX2P VCMO X2P 200
 RX2N VCMO X2N 200
 
-* Phases as clkgen makes them, steady chopping, the DAC alternating as at mid-scale
+* Phases as clkgen makes them at the corner, steady chopping, the DAC alternating as at mid-scale. The file is
+* written for each run (benches/phases.py).
 .include offset_phases.inc
 
 XINTEG1 AVDD VSS VINP VINN REFP REFN X2P X2N X1P X1N VCMI VCMO VBP VBPC VBN VBNC

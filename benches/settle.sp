@@ -34,9 +34,10 @@ RREFN REFN_SRC REFN 50
 RX2P VCMO X2P 200
 RX2N VCMO X2N 200
 
-* Phases as clkgen makes them, with the cycle pattern of this bench: twelve cycles of steady
-* chopping, a measuring block of four cycles, the step cycle (from period 16) with ph2
-* stretched by two periods, three steady cycles and a second measuring block.
+* Phases as clkgen makes them at the corner, with the cycle pattern of this bench: twelve cycles
+* of steady chopping, a measuring block of four cycles, the step cycle (from period 16) with ph2
+* stretched by two periods, three steady cycles and a second measuring block. The file is written
+* for each run (benches/phases.py), and gives the step's start and its hold read.
 .include settle_phases.inc
 
 XINTEG1 AVDD VSS VINP VINN REFP REFN X2P X2N X1P X1N VCMI VCMO VBP VBPC VBN VBNC
@@ -52,19 +53,19 @@ XINTEG2 AVDD VSS X1P X1N REFP REFN LOADX2P LOADX2N VCMI VCMO VBP VBPC VBN VBNC
 .tran 0.1n {start+26*tper} 0 1n
 .save v(X1P) v(X1N)
 
-* step: ph2 rises at s16 + half + 1.5 ns
+* step: the DAC switches close at step_start, and the hold reference is read late in the stretched ph2
 .param s16={start+16*tper}
-.meas tran x1p_80 FIND v(X1P) AT={s16+half+81.5n}
-.meas tran x1n_80 FIND v(X1N) AT={s16+half+81.5n}
-.meas tran x1p_hold FIND v(X1P) AT={s16+half+481.5n}
-.meas tran x1n_hold FIND v(X1N) AT={s16+half+481.5n}
+.meas tran x1p_80 FIND v(X1P) AT={step_start+80n}
+.meas tran x1n_80 FIND v(X1N) AT={step_start+80n}
+.meas tran x1p_hold FIND v(X1P) AT={step_hold}
+.meas tran x1n_hold FIND v(X1N) AT={step_hold}
 .meas tran x1p_start FIND v(X1P) AT={s16+half-6n}
 .meas tran x1n_start FIND v(X1N) AT={s16+half-6n}
 .meas tran step_v PARAM='(x1p_hold-x1n_hold)-(x1p_start-x1n_start)'
 .meas tran error_uv PARAM='abs((x1p_80-x1n_80)-(x1p_hold-x1n_hold))*1e6'
 
-* Chopper state error per reversal, A to B and B to A. x1 is read 6 ns before the end of each
-* ph2 of a measuring block (cycles A, B, B, A after a cycle in A). A cycle with a reversal less
+* Chopper state error per reversal, A to B and B to A. x1 is read 6 ns before CLK would rise at
+* the end of each ph2 of a measuring block (cycles A, B, B, A after a cycle in A). A cycle with a reversal less
 * the cycle without one in the state it reverses into leaves the reversal's own change. The
 * same difference in the block near x1 = 0 removes the part that does not scale with x1, and
 * what is left over the change of x1 is the error. Its mean over both directions is the leak,

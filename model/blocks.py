@@ -8,14 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import phases
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 SPICE = ROOT / "spice"
 
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
-# ph2 rises 1.5 ns after CLK falls and ph2e falls 3 ns before CLK rises (benches/phases.py)
-PH2_SETTLE_TIME = 90.65e-9
 
 _FAILED = re.compile(r"(?im)^\s*(error\b(?!\s*=)|.*timestep too small|.*simulation\(s\) aborted|.*failed!)")
 _FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
@@ -29,18 +28,29 @@ def _subcircuits(text):
     return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
 
 
-def _inline(path, given, seen=None):
-    """A deck's text with its includes read in, less the subcircuits that the netlist gives."""
+def _inline(path, given, seen=None, phases_folder=None):
+    """A deck's text with its includes read in, less the subcircuits that the netlist gives.
+
+    The clock phases of the integrator benches are written for each corner, so an include
+    ending in _phases.inc is read from phases_folder.
+    """
     seen = set() if seen is None else seen
     lines = []
     skipping = False
     for line in path.read_text().splitlines():
         include = re.match(r"(?i)^\s*\.include\s+\"?([^\"\s]+)\"?", line)
         if include:
-            target = (path.parent / include[1]).resolve()
+            if include[1].endswith("_phases.inc"):
+                if phases_folder is None:
+                    raise BlockError(f"{path.name} needs the corner's clock phases ({include[1]}), and none were written")
+                target = (Path(phases_folder) / Path(include[1]).name).resolve()
+            else:
+                target = (path.parent / include[1]).resolve()
+            if not target.is_file():
+                raise BlockError(f"{path.name} includes {include[1]}, which is not there ({target})")
             if target not in seen:
                 seen.add(target)
-                lines += _inline(target, given, seen)
+                lines += _inline(target, given, seen, phases_folder)
             continue
         start = re.match(r"(?i)^\s*\.subckt\s+(\S+)", line)
         if start and start[1].lower() in given:
@@ -52,22 +62,27 @@ def _inline(path, given, seen=None):
     return lines
 
 
-def deck_text(deck, header, netlist, control=""):
+def deck_text(deck, header, netlist, control="", phases_folder=None):
     """The deck as signoff would run it: header, the bench's cells, the deck's body and the corner's parameters last."""
     header_text = Path(header).read_text()
     given = _subcircuits(Path(netlist).read_text())
-    body = _inline(Path(deck), given)
+    body = _inline(Path(deck), given, phases_folder=phases_folder)
     title, body = body[0], [line for line in body[1:] if not re.match(r"(?i)^\s*\.end\s*$", line)]
     parameters = [line for line in header_text.splitlines() if line.lower().startswith(".param")]
     cells = [f'.include "{STANDARD_CELLS}"'] if re.search(r"(?im)^x.*\bsg13g2_\w+", "\n".join(body)) else []
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *cells, *body, *parameters, control, ".end", ""])
 
 
-def run_deck(deck, folder, name, header, netlist, control="", minutes=30):
-    """Run one deck in its own folder and return its printed figures and the folder."""
+def run_deck(deck, folder, name, header, netlist, control="", minutes=30, timing=None):
+    """Run one deck in its own folder and return its printed figures and the folder.
+
+    With a corner's timing, the integrator benches' phase files are written into that folder first.
+    """
     work = Path(folder) / name
     work.mkdir(parents=True, exist_ok=True)
-    (work / "run.sp").write_text(deck_text(deck, header, netlist, control))
+    if timing is not None:
+        phases.write_benches(work, timing)
+    (work / "run.sp").write_text(deck_text(deck, header, netlist, control, phases_folder=work if timing else None))
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True, timeout=60 * minutes)
     except subprocess.TimeoutExpired:
@@ -114,6 +129,7 @@ class Blocks:
     chop_alternating: float = float("nan")
     comparator_offset: float = float("nan")
     comparator_hysteresis: float = float("nan")
+    settle_time: float = float("nan")
 
 
 def _capacitors(folder, header, netlist):
@@ -200,21 +216,26 @@ def simulate_noise(folder, header=None, netlist=None, temperature=None):
     )
 
 
-def simulate(folder, header=None, netlist=None, temperature=None):
+def simulate(folder, header=None, netlist=None, temperature=None, corner=None):
     """Every block simulation at the corner of $SIGNOFF_HEADER, in subfolders of folder."""
     header, netlist, temperature = _environment(header, netlist, temperature)
+    try:
+        timing = phases.timing(corner or os.environ["SIGNOFF_CORNER"])
+    except phases.TimingError as error:
+        raise BlockError(str(error)) from None
     folder = Path(folder)
     found = simulate_noise(folder, header, netlist, temperature)
+    found.settle_time = timing.ph2_window
 
-    # the step's x1 from ph2 rising to the hold read, and the chopper error; the control block runs
-    # the deck's .tran and quits, since ngspice -b would otherwise run it a second time
+    # the step's x1 from the DAC switches closing to the hold read, and the chopper error; the control
+    # block runs the deck's .tran and quits, since ngspice -b would otherwise run it a second time
     step = ".control\nrun\nlet x1 = v(X1P)-v(X1N)\nlinearize x1\nset wr_singlescale\n" \
            "wrdata settle_step.dat x1\nquit\n.endc"
-    settle, settle_folder = run_deck(BENCHES / "settle.sp", folder, "settle", header, netlist, step)
+    settle, settle_folder = run_deck(BENCHES / "settle.sp", folder, "settle", header, netlist, step, timing=timing)
     _check("settle", settle, ("error_uv", "chop_leak", "chop_alternating"))
     step_data = _table(settle_folder / "settle_step.dat")
-    start = 1.5e-6 + 16 * 195.3125e-9 + 195.3125e-9 / 2 + 1.5e-9
-    window = (step_data[:, 0] >= start) & (step_data[:, 0] <= start + 480e-9)
+    start = timing.settle_step_start
+    window = (step_data[:, 0] >= start) & (step_data[:, 0] <= phases.SETTLE_HOLD)
     np.savetxt(settle_folder / "step_window.dat", step_data[window], header="time x1")
     found.slew_rate, found.settle_tau = _settling(settle_folder / "step_window.dat")
     found.settle_error_uv = settle["error_uv"]

@@ -20,8 +20,6 @@ from pathlib import Path
 
 import numpy as np
 
-from .blocks import PH2_SETTLE_TIME
-
 K_BOLTZMANN = 1.380649e-23
 FS = 5.12e6
 OSR = 128
@@ -137,7 +135,7 @@ def parameters(blocks):
         reference_balance=blocks.cd1 / blocks.cs1,
         slew_rate=blocks.slew_rate,
         tau=blocks.settle_tau,
-        settle_time=PH2_SETTLE_TIME,
+        settle_time=blocks.settle_time,
         chop_leak=blocks.chop_leak,
         chop_alternating=blocks.chop_alternating,
         comparator_offset=blocks.comparator_offset,

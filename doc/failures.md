@@ -114,6 +114,8 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 
 **Shorted chopper in the offset bench.** The offset bench built its chopper phases from two PULSE sources whose widths did not match, so at every B to A reversal CA rose 3 ns before CB fell, while PH1E was still high. For those 3 ns both choppers conducted, which joined X1P to X1N through the output gates and took part of x1 away every second cycle. The drift, and so the offset, read far too small (-3.6 to +4.1 uV at 3 sigma). The phases now come from one generated deck shared with settle. The first two mismatch samples read 3.3 and -1.6 uV with the old bench and 10.5 and 20.8 uV with the new one (schematic, tt, local runs of 2026-12-22).
 
+**Integrator benches on the typical corner's clock.** settle, offset and offset_frozen took their phases from one deck with clkgen's edges at tt at every corner, where PH2, PH2E and the DAC select rose together 3 ns after ph1 ended, and the model took a ph2 window of 90.65 ns. At ss_hot clkgen leaves 6.14 ns between the phases, PH2E rises 13.2 ns after CLK falls and the DAC select follows it by 0.86 to 1.53 ns, so the charge transfer lasts 83.98 ns. clkgen_phases now times every edge, make phases gathers them at every corner into a committed table, the three benches run as commands that write their corner's phases for each run, settle reads its 80 ns from where DACN closes, and the model takes the corner's window. On the extracted integ1 settle at ss_hot went from 179.4 to 163.7 uV and its chopper leak from -4.35e-5 to +2.33e-4, and the first two offset samples at tt from -52.2 and 18.9 uV to -56.1 and 38.5 uV (signoff sim of each bench before and after the change).
+
 **Operating point through the transient fallback.** settle and offset started from an operating point that ngspice found only after gmin and source stepping had failed, so nodes without a DC path (the summing nodes, the CMFB sense nodes) started wherever the fallback left them. Both benches, and offset_frozen, now ramp their supplies, inputs and phases from zero over 1 us and start the clock at 1.5 us, and the operating point at zero converges at once.
 
 **DC gain sweep on a second solution.** With the noise probes added to loops, the DC gain sweep at ss_hot started at -0.5 V on a second solution of the bench's DC loops, with OTA1's input 0.25 V off for the first five points, and the gain read there divided by zero. The sweep now runs out from the balanced point in two halves, so each half starts where the loops hold, and the minimum gain is taken over both.
