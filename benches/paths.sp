@@ -25,7 +25,7 @@ IBIAS avdd ibias PWL(0 0 {ramp} 10u)
 RBIAS avdd ibias 10Meg
 CBIAS avdd ibias 1p
 XBIAS avdd 0 ibias vbp vbpc vbn vbnc vcmi vcmo bias
-XGATERAIL avdd 0 vbp vcmi vgate gaterail
+XGATERAIL avdd 0 vbp vcmi vgate vchop gaterail
 
 * clock after the ramp, CLK high is ph1
 VCLK clk_src 0 PULSE(0 {vdd} {start} 1n 1n {period/2-1n} {period})
@@ -58,7 +58,7 @@ RX1DN x1d_srcn x1dn 200
 
 * Copy A: clkgen, integ1, and integ2 with the comparator as integ1's load
 XCLKA avdd 0 clk bit ph1a ph1ba ph1ea ph1eba ph2a ph2ba ph2ea ph2eba caa caba cba cbba caoa caoba cboa cboba
-+ dacpa dacpba dacna dacnba strobea dclka vgate clkgen
++ dacpa dacpba dacna dacnba strobea dclka vgate vchop clkgen
 XINTEG1A avdd 0 vinp vinn refp refn x2ap x2an x1ap x1an vcmi vcmo vbp vbpc vbn vbnc
 + ph1a ph1ba ph1ea ph1eba ph2a ph2ba ph2ea ph2eba dacpa dacpba dacna dacnba caa caba cba cbba caoa caoba cboa cboba integ1
 XINTEG2A avdd 0 x1ap x1an refp refn loadx2ap loadx2an vcmi vcmo vbp vbpc vbn vbnc
@@ -69,7 +69,7 @@ CQBA qba 0 5f
 
 * Copy B, as A with the other x2
 XCLKB avdd 0 clk bit ph1b ph1bb ph1eb ph1ebb ph2b ph2bb ph2eb ph2ebb cab cabb cbb cbbb caob caobb cbob cbobb
-+ dacpb dacpbb dacnb dacnbb strobeb dclkb vgate clkgen
++ dacpb dacpbb dacnb dacnbb strobeb dclkb vgate vchop clkgen
 XINTEG1B avdd 0 vinp vinn refp refn x2bp x2bn x1bp x1bn vcmi vcmo vbp vbpc vbn vbnc
 + ph1b ph1bb ph1eb ph1ebb ph2b ph2bb ph2eb ph2ebb dacpb dacpbb dacnb dacnbb cab cabb cbb cbbb caob caobb cbob cbobb integ1
 XINTEG2B avdd 0 x1bp x1bn refp refn loadx2bp loadx2bn vcmi vcmo vbp vbpc vbn vbnc
@@ -80,7 +80,7 @@ CQBB qbb 0 5f
 
 * Copies C and D: integ2 on one clkgen, each with its comparator and integ1's Cg gates as loads
 XCLKC avdd 0 clk bit ph1c ph1bc ph1ec ph1ebc ph2c ph2bc ph2ec ph2ebc cac cabc cbc cbbc caoc caobc cboc cbobc
-+ dacpc dacpbc dacnc dacnbc strobec dclkc vgate clkgen
++ dacpc dacpbc dacnc dacnbc strobec dclkc vgate vchop clkgen
 XINTEG2C avdd 0 x1cp x1cn refp refn x2cp x2cn vcmi vcmo vbp vbpc vbn vbnc
 + ph1c ph1bc ph1ec ph1ebc ph2c ph2bc ph2ec ph2ebc dacpc dacpbc dacnc dacnbc integ2
 XCOMPC avdd 0 x2cp x2cn strobec qc qbc comparator

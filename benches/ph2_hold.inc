@@ -19,8 +19,8 @@ RPH2 ph2_source ph2 100
 RPH2B ph2b_source ph2b 100
 VCA ca_source 0 {vdd}
 VCB cb_source 0 0
-* the input chopper's nMOS gate sits on the gate rail, as its driver in clkgen holds it
-RCA vgate ca 100
+* the input chopper's nMOS gate sits on its gate rail, as its driver in clkgen holds it
+RCA vchop ca 100
 RCAB cb_source cab 100
 RCB cb_source cb 100
 RCBB ca_source cbb 100
@@ -38,4 +38,4 @@ VREFN refn_source 0 1.15
 RREFN refn_source refn 10
 
 XBIAS avdd 0 ibias vbp vbpc vbn vbnc vcmi vcmo bias
-XGATERAIL avdd 0 vbp vcmi vgate gaterail
+XGATERAIL avdd 0 vbp vcmi vgate vchop gaterail

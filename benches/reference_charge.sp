@@ -14,7 +14,7 @@ IBIAS avdd ibias PWL(0 0 {ramp} 10u)
 RBIAS avdd ibias 10Meg
 CBIAS avdd ibias 1p
 XBIAS avdd 0 ibias vbp vbpc vbn vbnc vcmi vcmo bias
-XGATERAIL avdd 0 vbp vcmi vgate gaterail
+XGATERAIL avdd 0 vbp vcmi vgate vchop gaterail
 
 * clock after the ramp, CLK high is ph1
 VCLK clk_src 0 PULSE(0 {vdd} {start} 1n 1n {period/2-1n} {period})
@@ -104,21 +104,21 @@ RX2NC vcmo x2nc 200
 
 * each copy: clkgen, integ1, and integ2 as its load
 XCLKA avdd 0 clk bita ph1a ph1ba ph1ea ph1eba ph2a ph2ba ph2ea ph2eba caa caba cba cbba caoa caoba cboa cboba
-+ dacpa dacpba dacna dacnba strobea dclka vgate clkgen
++ dacpa dacpba dacna dacnba strobea dclka vgate vchop clkgen
 XINTEG1A avdd 0 vinpa_pin vinna refpa_pin refna_pin x2pa x2na x1pa x1na vcmi vcmo vbp vbpc vbn vbnc
 + ph1a ph1ba ph1ea ph1eba ph2a ph2ba ph2ea ph2eba dacpa dacpba dacna dacnba caa caba cba cbba caoa caoba cboa cboba integ1
 XINTEG2A avdd 0 x1pa x1na refpa refna loadx2pa loadx2na vcmi vcmo vbp vbpc vbn vbnc
 + ph1a ph1ba ph1ea ph1eba ph2a ph2ba ph2ea ph2eba dacpa dacpba dacna dacnba integ2
 
 XCLKB avdd 0 clk bitb ph1b ph1bb ph1eb ph1ebb ph2b ph2bb ph2eb ph2ebb cab cabb cbb cbbb caob caobb cbob cbobb
-+ dacpb dacpbb dacnb dacnbb strobeb dclkb vgate clkgen
++ dacpb dacpbb dacnb dacnbb strobeb dclkb vgate vchop clkgen
 XINTEG1B avdd 0 vinpb_pin vinnb refpb_pin refnb_pin x2pb x2nb x1pb x1nb vcmi vcmo vbp vbpc vbn vbnc
 + ph1b ph1bb ph1eb ph1ebb ph2b ph2bb ph2eb ph2ebb dacpb dacpbb dacnb dacnbb cab cabb cbb cbbb caob caobb cbob cbobb integ1
 XINTEG2B avdd 0 x1pb x1nb refpb refnb loadx2pb loadx2nb vcmi vcmo vbp vbpc vbn vbnc
 + ph1b ph1bb ph1eb ph1ebb ph2b ph2bb ph2eb ph2ebb dacpb dacpbb dacnb dacnbb integ2
 
 XCLKC avdd 0 clk bitc ph1c ph1bc ph1ec ph1ebc ph2c ph2bc ph2ec ph2ebc cac cabc cbc cbbc caoc caobc cboc cbobc
-+ dacpc dacpbc dacnc dacnbc strobec dclkc vgate clkgen
++ dacpc dacpbc dacnc dacnbc strobec dclkc vgate vchop clkgen
 XINTEG1C avdd 0 vinpc_pin vinnc refpc_pin refnc_pin x2pc x2nc x1pc x1nc vcmi vcmo vbp vbpc vbn vbnc
 + ph1c ph1bc ph1ec ph1ebc ph2c ph2bc ph2ec ph2ebc dacpc dacpbc dacnc dacnbc cac cabc cbc cbbc caoc caobc cboc cbobc integ1
 XINTEG2C avdd 0 x1pc x1nc refpc refnc loadx2pc loadx2nc vcmi vcmo vbp vbpc vbn vbnc

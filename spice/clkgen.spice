@@ -1,6 +1,6 @@
 * Clock generator for the modulator
 
-.subckt clkgen AVDD VSS CLK BIT PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CA CAB CB CBB CAO CAOB CBO CBOB DACP DACPB DACN DACNB STROBE DCLK VGATE
+.subckt clkgen AVDD VSS CLK BIT PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CA CAB CB CBB CAO CAOB CBO CBOB DACP DACPB DACN DACNB STROBE DCLK VGATE VCHOP
 
 XCLKB AVDD VSS CLK CLKB clkgen_inv wn=1u wp=2u
 
@@ -15,14 +15,15 @@ XON2 AVDD VSS PH2B ON2 clkgen_slowinv wn=0.3u lnmos=14u wp=1u lpmos=0.45u
 * switches turn off before the nMOS ones.
 XDRV1EB AVDD VSS EARLY1 PH1EB clkgen_driver wn=4u wp=8u
 XPRE1E AVDD VSS EARLY1 PRE1E clkgen_inv wn=1.5u wp=3u
-* PH1E, CA and CB drive only nMOS gates whose sources sit at VCMI, so their drivers run from
-* the gate rail, which limits the channel charge of those switches at high AVDD. Every gate in
-* here takes an AVDD-level copy instead.
+* PH1E, PH2E, CA and CB drive only nMOS gates whose sources sit at VCMI, so their drivers run
+* from the gate rails, which limit the channel charge of those switches at high AVDD. Every gate
+* in here takes an AVDD-level copy instead.
 XDRV1E VGATE VSS PRE1E PH1E clkgen_driver wn=4u wp=8u
 XCOPY1E AVDD VSS PRE1E PH1EL clkgen_inv wn=1u wp=2u
 XDRV2EB AVDD VSS EARLY2 PH2EB clkgen_driver wn=4u wp=8u
 XPRE2E AVDD VSS EARLY2 PRE2E clkgen_inv wn=1.5u wp=3u
-XDRV2E AVDD VSS PRE2E PH2E clkgen_driver wn=4u wp=8u
+XDRV2E VGATE VSS PRE2E PH2E clkgen_driver wn=4u wp=8u
+XCOPY2E AVDD VSS PRE2E PH2EL clkgen_inv wn=1u wp=2u
 
 * Late phases, tapped from the loaded early net. The weak pMOS delays only the falling edge,
 * which gives the early fall of PH1E and PH2E.
@@ -31,7 +32,7 @@ XLATE1 AVDD VSS SLOW1 LATE1 clkgen_inv wn=2u wp=4u
 XDRV1B AVDD VSS LATE1 PH1B clkgen_driver wn=4u wp=8u
 XPRE1 AVDD VSS LATE1 PRE1 clkgen_inv wn=2u wp=4u
 XDRV1 AVDD VSS PRE1 PH1 clkgen_driver wn=4u wp=8u
-XSLOW2 AVDD VSS PH2E SLOW2 clkgen_slowinv wn=1u lnmos=0.45u wp=0.5u lpmos=4u
+XSLOW2 AVDD VSS PH2EL SLOW2 clkgen_slowinv wn=1u lnmos=0.45u wp=0.5u lpmos=4u
 XLATE2 AVDD VSS SLOW2 LATE2 clkgen_inv wn=2u wp=4u
 XDRV2B AVDD VSS LATE2 PH2B clkgen_driver wn=4u wp=8u
 XPRE2 AVDD VSS LATE2 PRE2 clkgen_inv wn=2u wp=4u
@@ -66,11 +67,11 @@ XGATEA AVDD VSS STATEB CBL GATEA clkgen_nor2 wn=1u wp=0.5u lp=0.8u
 XGATEB AVDD VSS STATE CAL GATEB clkgen_nor2 wn=1u wp=0.5u lp=0.8u
 XDRVCAB AVDD VSS GATEA CAB clkgen_inv wn=2u wp=4u
 XPRECA AVDD VSS GATEA PRECA clkgen_inv wn=1u wp=2u
-XDRVCA VGATE VSS PRECA CA clkgen_inv wn=2u wp=4u
+XDRVCA VCHOP VSS PRECA CA clkgen_inv wn=2u wp=4u
 XCOPYCA AVDD VSS PRECA CAL clkgen_inv wn=2u wp=4u
 XDRVCBB AVDD VSS GATEB CBB clkgen_inv wn=2u wp=4u
 XPRECB AVDD VSS GATEB PRECB clkgen_inv wn=1u wp=2u
-XDRVCB VGATE VSS PRECB CB clkgen_inv wn=2u wp=4u
+XDRVCB VCHOP VSS PRECB CB clkgen_inv wn=2u wp=4u
 XCOPYCB AVDD VSS PRECB CBL clkgen_inv wn=2u wp=4u
 
 * Output chopper phases, two stages behind the input chopper's, so the output gates break
@@ -94,6 +95,7 @@ CWPH1EB PH1EB VSS 20f
 CWPH2 PH2 VSS 20f
 CWPH2B PH2B VSS 20f
 CWPH2E PH2E VSS 20f
+CWPH2EL PH2EL VSS 5f
 CWPH2EB PH2EB VSS 20f
 CWCA CA VSS 10f
 CWCAL CAL VSS 5f

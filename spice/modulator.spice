@@ -4,7 +4,7 @@
 
 * bias and common modes
 Xbias AVDD VSS IBIAS VBP VBPC VBN VBNC VCMI VCMO bias
-Xgaterail AVDD VSS VBP VCMI VGATE gaterail
+Xgaterail AVDD VSS VBP VCMI VGATE VCHOP gaterail
 
 * first integrator, chopped
 Xinteg1 AVDD VSS VINP VINN REFP REFN X2P X2N X1P X1N VCMI VCMO VBP VBPC VBN VBNC
@@ -19,7 +19,7 @@ Xcomparator AVDD VSS X2P X2N STROBE Q QB comparator
 
 * phases, chopper clock and DAC select
 Xclkgen AVDD VSS CLK Q PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CA CAB CB CBB CAO CAOB CBO CBOB
-+ DACP DACPB DACN DACNB STROBE DCLKA VGATE clkgen
++ DACP DACPB DACN DACNB STROBE DCLKA VGATE VCHOP clkgen
 
 * outputs to the DVDD domain
 Xlevelshift AVDD DVDD VSS Q DCLKA BIT DCLK levelshift
@@ -61,7 +61,8 @@ Cw_vbn VBN VSS 15f
 Cw_vbnc VBNC VSS 15f
 Cw_vcmi VCMI VSS 20f
 Cw_vcmo VCMO VSS 20f
-* gate rail from the bias corner to the clock generator
+* gate rails from the bias corner to the clock generator
 Cw_vgate VGATE VSS 15f
+Cw_vchop VCHOP VSS 15f
 
 .ends modulator
