@@ -2,7 +2,8 @@ clkgen_phases: clock phases, chopper clock, DAC select, strobe and DCLK with the
 
 .options reltol=1e-4
 .param tper=195.3n
-.param t0=5n
+* CLK starts once the bias and the gate rails have settled from zero charge
+.param t0=4u
 
 * supplies, the clock generator on its own source so its current can be read
 VAVDD AVDD_SRC 0 {vdd}
@@ -12,6 +13,14 @@ RAVDDCLK AVDDCLK_SRC AVDDCLK 0.5
 VDVDD DVDD_SRC 0 {vddd}
 RDVDD DVDD_SRC DVDD 0.5
 VVSS VSS 0 0
+
+* bias and gate rails on a source of their own
+VAVDDBIAS AVDDBIAS_SRC 0 {vdd}
+RAVDDBIAS AVDDBIAS_SRC AVDDBIAS 0.5
+IBIAS VSS IBIAS 10u
+RIBIAS IBIAS VSS 10Meg
+XBIAS AVDDBIAS VSS IBIAS VBP VBPC VBN VBNC VCMI VCMO bias
+XGATERAIL AVDDBIAS VSS VBP VCMI VGATE VCHOP gaterail
 
 * CLK high is ph1
 VCLK CLK_SRC VSS PULSE(0 {vdd} {t0} 1n 1n {tper/2-1n} {tper})
@@ -30,7 +39,7 @@ RINN INN_SRC INN 5k
 CINP INP VSS 2p
 CINN INN VSS 2p
 
-XDUT AVDDCLK VSS CLK BIT PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CA CAB CB CBB CAO CAOB CBO CBOB DACP DACPB DACN DACNB STROBE DCLK clkgen
+XDUT AVDDCLK VSS CLK BIT PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CA CAB CB CBB CAO CAOB CBO CBOB DACP DACPB DACN DACNB STROBE DCLK VGATE VCHOP clkgen
 XCMP AVDD VSS INP INN STROBE BIT BITB comparator
 XLS AVDD DVDD VSS BIT DCLK BITD DCLKD levelshift
 XFLOP FLOPQ FLOPQN DCLKD BITD DVDD DVDD VSS sg13g2_dfrbp_1
@@ -38,11 +47,14 @@ XFLOP FLOPQ FLOPQN DCLKD BITD DVDD DVDD VSS sg13g2_dfrbp_1
 * switch loads of the integrators
 CPH1 PH1 VSS 300f
 CPH1B PH1B VSS 300f
-CPH1E PH1E VSS 300f
+* The early true phases drive only the summing-node and reset nMOS of both integrators (13 um
+* of 0.45 um gates on PH2E) and their wires, about 70 fF, so they take 100 fF. They run from
+* VGATE, whose source a heavier load would pull down.
+CPH1E PH1E VSS 100f
 CPH1EB PH1EB VSS 300f
 CPH2 PH2 VSS 300f
 CPH2B PH2B VSS 300f
-CPH2E PH2E VSS 300f
+CPH2E PH2E VSS 100f
 CPH2EB PH2EB VSS 300f
 * input chopper gates, then the output chopper's wider gates
 CCA CA VSS 30f
@@ -61,17 +73,24 @@ CDACNB DACNB VSS 150f
 * Start from zero charge, as at power-up. The divider and the latches have no reset and must
 * settle on their own within the two periods before the measurements.
 .tran 0.5n {t0+6.1*tper} 0 5n uic
-.save v(CLK) v(PH1) v(PH1B) v(PH1E) v(PH1EB) v(PH2) v(PH2B) v(PH2E) v(PH2EB) v(CA) v(CAB) v(CB) v(CBB) v(CAO) v(CAOB) v(CBO) v(CBOB) v(XDUT.HOLD) v(XDUT.LATE1)
+.save v(NPH1E) v(NPH2E) v(NCA) v(NCB) v(VGATE) v(VCHOP) v(CLK) v(PH1) v(PH1B) v(PH1E) v(PH1EB) v(PH2) v(PH2B) v(PH2E) v(PH2EB) v(CA) v(CAB) v(CB) v(CBB) v(CAO) v(CAOB) v(CBO) v(CBOB) v(XDUT.HOLD) v(XDUT.LATE1)
 + v(DACP) v(DACPB) v(DACN) v(DACNB) v(STROBE) v(BIT) v(BITD) v(DCLKD) v(FLOPQ) i(VAVDD) i(VAVDDCLK)
+
+* PH1E, PH2E, CA and CB swing to their gate rails, so their measures read them scaled to AVDD,
+* and each threshold is then that fraction of the net's own rail
+BNPH1E NPH1E 0 V='v(PH1E)/v(VGATE)*vdd'
+BNPH2E NPH2E 0 V='v(PH2E)/v(VGATE)*vdd'
+BNCA NCA 0 V='v(CA)/v(VCHOP)*vdd'
+BNCB NCB 0 V='v(CB)/v(VCHOP)*vdd'
 
 * Non-overlap in ns, each switch counted off below 10 % (nMOS gate) or above 90 % (pMOS gate) of AVDD.
 * ph1 to ph2 uses the last ph1 edge and the first ph2 edge, and the other way round, in periods 2 to 4.
 .meas tran ph1off2 WHEN v(PH1)='0.1*vdd' FALL=1 TD={t0+2*tper+0.25*tper}
-.meas tran ph2eon2 WHEN v(PH2E)='0.1*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
+.meas tran ph2eon2 WHEN v(NPH2E)='0.1*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
 .meas tran ph1boff2 WHEN v(PH1B)='0.9*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
 .meas tran ph2ebon2 WHEN v(PH2EB)='0.9*vdd' FALL=1 TD={t0+2*tper+0.25*tper}
 .meas tran ph2off2 WHEN v(PH2)='0.1*vdd' FALL=1 TD={t0+3*tper-0.25*tper}
-.meas tran ph1eon2 WHEN v(PH1E)='0.1*vdd' RISE=1 TD={t0+3*tper-0.25*tper}
+.meas tran ph1eon2 WHEN v(NPH1E)='0.1*vdd' RISE=1 TD={t0+3*tper-0.25*tper}
 .meas tran ph2boff2 WHEN v(PH2B)='0.9*vdd' RISE=1 TD={t0+3*tper-0.25*tper}
 .meas tran ph1ebon2 WHEN v(PH1EB)='0.9*vdd' FALL=1 TD={t0+3*tper-0.25*tper}
 .meas tran gap12_2 PARAM='(ph2eon2-ph1off2)*1e9'
@@ -79,11 +98,11 @@ CDACNB DACNB VSS 150f
 .meas tran gap21_2 PARAM='(ph1eon2-ph2off2)*1e9'
 .meas tran gap21b_2 PARAM='(ph1ebon2-ph2boff2)*1e9'
 .meas tran ph1off3 WHEN v(PH1)='0.1*vdd' FALL=1 TD={t0+3*tper+0.25*tper}
-.meas tran ph2eon3 WHEN v(PH2E)='0.1*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
+.meas tran ph2eon3 WHEN v(NPH2E)='0.1*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
 .meas tran ph1boff3 WHEN v(PH1B)='0.9*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
 .meas tran ph2ebon3 WHEN v(PH2EB)='0.9*vdd' FALL=1 TD={t0+3*tper+0.25*tper}
 .meas tran ph2off3 WHEN v(PH2)='0.1*vdd' FALL=1 TD={t0+4*tper-0.25*tper}
-.meas tran ph1eon3 WHEN v(PH1E)='0.1*vdd' RISE=1 TD={t0+4*tper-0.25*tper}
+.meas tran ph1eon3 WHEN v(NPH1E)='0.1*vdd' RISE=1 TD={t0+4*tper-0.25*tper}
 .meas tran ph2boff3 WHEN v(PH2B)='0.9*vdd' RISE=1 TD={t0+4*tper-0.25*tper}
 .meas tran ph1ebon3 WHEN v(PH1EB)='0.9*vdd' FALL=1 TD={t0+4*tper-0.25*tper}
 .meas tran gap12_3 PARAM='(ph2eon3-ph1off3)*1e9'
@@ -91,11 +110,11 @@ CDACNB DACNB VSS 150f
 .meas tran gap21_3 PARAM='(ph1eon3-ph2off3)*1e9'
 .meas tran gap21b_3 PARAM='(ph1ebon3-ph2boff3)*1e9'
 .meas tran ph1off4 WHEN v(PH1)='0.1*vdd' FALL=1 TD={t0+4*tper+0.25*tper}
-.meas tran ph2eon4 WHEN v(PH2E)='0.1*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
+.meas tran ph2eon4 WHEN v(NPH2E)='0.1*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
 .meas tran ph1boff4 WHEN v(PH1B)='0.9*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
 .meas tran ph2ebon4 WHEN v(PH2EB)='0.9*vdd' FALL=1 TD={t0+4*tper+0.25*tper}
 .meas tran ph2off4 WHEN v(PH2)='0.1*vdd' FALL=1 TD={t0+5*tper-0.25*tper}
-.meas tran ph1eon4 WHEN v(PH1E)='0.1*vdd' RISE=1 TD={t0+5*tper-0.25*tper}
+.meas tran ph1eon4 WHEN v(NPH1E)='0.1*vdd' RISE=1 TD={t0+5*tper-0.25*tper}
 .meas tran ph2boff4 WHEN v(PH2B)='0.9*vdd' RISE=1 TD={t0+5*tper-0.25*tper}
 .meas tran ph1ebon4 WHEN v(PH1EB)='0.9*vdd' FALL=1 TD={t0+5*tper-0.25*tper}
 .meas tran gap12_4 PARAM='(ph2eon4-ph1off4)*1e9'
@@ -108,21 +127,21 @@ CDACNB DACNB VSS 150f
 .meas tran nonoverlap_ph2b_ph1b_ns PARAM='min(min(gap21b_2,gap21b_3),gap21b_4)'
 
 * early fall, 50 % to 50 %
-.meas tran ph1efall2 WHEN v(PH1E)='vdd/2' FALL=1 TD={t0+2*tper+0.25*tper}
+.meas tran ph1efall2 WHEN v(NPH1E)='vdd/2' FALL=1 TD={t0+2*tper+0.25*tper}
 .meas tran ph1fall2 WHEN v(PH1)='vdd/2' FALL=1 TD={t0+2*tper+0.25*tper}
-.meas tran ph2efall2 WHEN v(PH2E)='vdd/2' FALL=1 TD={t0+3*tper-0.25*tper}
+.meas tran ph2efall2 WHEN v(NPH2E)='vdd/2' FALL=1 TD={t0+3*tper-0.25*tper}
 .meas tran ph2fall2 WHEN v(PH2)='vdd/2' FALL=1 TD={t0+3*tper-0.25*tper}
 .meas tran early1_2 PARAM='(ph1fall2-ph1efall2)*1e9'
 .meas tran early2_2 PARAM='(ph2fall2-ph2efall2)*1e9'
-.meas tran ph1efall3 WHEN v(PH1E)='vdd/2' FALL=1 TD={t0+3*tper+0.25*tper}
+.meas tran ph1efall3 WHEN v(NPH1E)='vdd/2' FALL=1 TD={t0+3*tper+0.25*tper}
 .meas tran ph1fall3 WHEN v(PH1)='vdd/2' FALL=1 TD={t0+3*tper+0.25*tper}
-.meas tran ph2efall3 WHEN v(PH2E)='vdd/2' FALL=1 TD={t0+4*tper-0.25*tper}
+.meas tran ph2efall3 WHEN v(NPH2E)='vdd/2' FALL=1 TD={t0+4*tper-0.25*tper}
 .meas tran ph2fall3 WHEN v(PH2)='vdd/2' FALL=1 TD={t0+4*tper-0.25*tper}
 .meas tran early1_3 PARAM='(ph1fall3-ph1efall3)*1e9'
 .meas tran early2_3 PARAM='(ph2fall3-ph2efall3)*1e9'
-.meas tran ph1efall4 WHEN v(PH1E)='vdd/2' FALL=1 TD={t0+4*tper+0.25*tper}
+.meas tran ph1efall4 WHEN v(NPH1E)='vdd/2' FALL=1 TD={t0+4*tper+0.25*tper}
 .meas tran ph1fall4 WHEN v(PH1)='vdd/2' FALL=1 TD={t0+4*tper+0.25*tper}
-.meas tran ph2efall4 WHEN v(PH2E)='vdd/2' FALL=1 TD={t0+5*tper-0.25*tper}
+.meas tran ph2efall4 WHEN v(NPH2E)='vdd/2' FALL=1 TD={t0+5*tper-0.25*tper}
 .meas tran ph2fall4 WHEN v(PH2)='vdd/2' FALL=1 TD={t0+5*tper-0.25*tper}
 .meas tran early1_4 PARAM='(ph1fall4-ph1efall4)*1e9'
 .meas tran early2_4 PARAM='(ph2fall4-ph2efall4)*1e9'
@@ -139,15 +158,15 @@ CDACNB DACNB VSS 150f
 
 * Chopper flip after ph1 of periods 2 to 4. Either phase can be the one that falls, and a measure
 * on the other one finds its edge a period later, so the earlier of the two is the flip.
-.meas tran ph1elow2 WHEN v(PH1E)='0.1*vdd' FALL=1 TD={t0+2*tper+0.25*tper}
-.meas tran aleave2 WHEN v(CA)='0.9*vdd' FALL=1 TD={t0+2*tper+0.25*tper}
-.meas tran bleave2 WHEN v(CB)='0.9*vdd' FALL=1 TD={t0+2*tper+0.25*tper}
-.meas tran aoff2 WHEN v(CA)='0.1*vdd' FALL=1 TD={t0+2*tper+0.25*tper}
-.meas tran boff2 WHEN v(CB)='0.1*vdd' FALL=1 TD={t0+2*tper+0.25*tper}
-.meas tran aon2 WHEN v(CA)='0.1*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
-.meas tran bon2 WHEN v(CB)='0.1*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
-.meas tran aarrive2 WHEN v(CA)='0.9*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
-.meas tran barrive2 WHEN v(CB)='0.9*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
+.meas tran ph1elow2 WHEN v(NPH1E)='0.1*vdd' FALL=1 TD={t0+2*tper+0.25*tper}
+.meas tran aleave2 WHEN v(NCA)='0.9*vdd' FALL=1 TD={t0+2*tper+0.25*tper}
+.meas tran bleave2 WHEN v(NCB)='0.9*vdd' FALL=1 TD={t0+2*tper+0.25*tper}
+.meas tran aoff2 WHEN v(NCA)='0.1*vdd' FALL=1 TD={t0+2*tper+0.25*tper}
+.meas tran boff2 WHEN v(NCB)='0.1*vdd' FALL=1 TD={t0+2*tper+0.25*tper}
+.meas tran aon2 WHEN v(NCA)='0.1*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
+.meas tran bon2 WHEN v(NCB)='0.1*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
+.meas tran aarrive2 WHEN v(NCA)='0.9*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
+.meas tran barrive2 WHEN v(NCB)='0.9*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
 .meas tran aboff2 WHEN v(CAB)='0.9*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
 .meas tran bboff2 WHEN v(CBB)='0.9*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
 .meas tran abon2 WHEN v(CAB)='0.9*vdd' FALL=1 TD={t0+2*tper+0.25*tper}
@@ -157,15 +176,15 @@ CDACNB DACNB VSS 150f
 .meas tran chopbefore2 PARAM='(ph2on2-min(aarrive2,barrive2))*1e9'
 .meas tran chopgap2 PARAM='(min(aon2,bon2)-min(aoff2,boff2))*1e9'
 .meas tran chopgapb2 PARAM='(min(abon2,bbon2)-min(aboff2,bboff2))*1e9'
-.meas tran ph1elow3 WHEN v(PH1E)='0.1*vdd' FALL=1 TD={t0+3*tper+0.25*tper}
-.meas tran aleave3 WHEN v(CA)='0.9*vdd' FALL=1 TD={t0+3*tper+0.25*tper}
-.meas tran bleave3 WHEN v(CB)='0.9*vdd' FALL=1 TD={t0+3*tper+0.25*tper}
-.meas tran aoff3 WHEN v(CA)='0.1*vdd' FALL=1 TD={t0+3*tper+0.25*tper}
-.meas tran boff3 WHEN v(CB)='0.1*vdd' FALL=1 TD={t0+3*tper+0.25*tper}
-.meas tran aon3 WHEN v(CA)='0.1*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
-.meas tran bon3 WHEN v(CB)='0.1*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
-.meas tran aarrive3 WHEN v(CA)='0.9*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
-.meas tran barrive3 WHEN v(CB)='0.9*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
+.meas tran ph1elow3 WHEN v(NPH1E)='0.1*vdd' FALL=1 TD={t0+3*tper+0.25*tper}
+.meas tran aleave3 WHEN v(NCA)='0.9*vdd' FALL=1 TD={t0+3*tper+0.25*tper}
+.meas tran bleave3 WHEN v(NCB)='0.9*vdd' FALL=1 TD={t0+3*tper+0.25*tper}
+.meas tran aoff3 WHEN v(NCA)='0.1*vdd' FALL=1 TD={t0+3*tper+0.25*tper}
+.meas tran boff3 WHEN v(NCB)='0.1*vdd' FALL=1 TD={t0+3*tper+0.25*tper}
+.meas tran aon3 WHEN v(NCA)='0.1*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
+.meas tran bon3 WHEN v(NCB)='0.1*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
+.meas tran aarrive3 WHEN v(NCA)='0.9*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
+.meas tran barrive3 WHEN v(NCB)='0.9*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
 .meas tran aboff3 WHEN v(CAB)='0.9*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
 .meas tran bboff3 WHEN v(CBB)='0.9*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
 .meas tran abon3 WHEN v(CAB)='0.9*vdd' FALL=1 TD={t0+3*tper+0.25*tper}
@@ -175,15 +194,15 @@ CDACNB DACNB VSS 150f
 .meas tran chopbefore3 PARAM='(ph2on3-min(aarrive3,barrive3))*1e9'
 .meas tran chopgap3 PARAM='(min(aon3,bon3)-min(aoff3,boff3))*1e9'
 .meas tran chopgapb3 PARAM='(min(abon3,bbon3)-min(aboff3,bboff3))*1e9'
-.meas tran ph1elow4 WHEN v(PH1E)='0.1*vdd' FALL=1 TD={t0+4*tper+0.25*tper}
-.meas tran aleave4 WHEN v(CA)='0.9*vdd' FALL=1 TD={t0+4*tper+0.25*tper}
-.meas tran bleave4 WHEN v(CB)='0.9*vdd' FALL=1 TD={t0+4*tper+0.25*tper}
-.meas tran aoff4 WHEN v(CA)='0.1*vdd' FALL=1 TD={t0+4*tper+0.25*tper}
-.meas tran boff4 WHEN v(CB)='0.1*vdd' FALL=1 TD={t0+4*tper+0.25*tper}
-.meas tran aon4 WHEN v(CA)='0.1*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
-.meas tran bon4 WHEN v(CB)='0.1*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
-.meas tran aarrive4 WHEN v(CA)='0.9*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
-.meas tran barrive4 WHEN v(CB)='0.9*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
+.meas tran ph1elow4 WHEN v(NPH1E)='0.1*vdd' FALL=1 TD={t0+4*tper+0.25*tper}
+.meas tran aleave4 WHEN v(NCA)='0.9*vdd' FALL=1 TD={t0+4*tper+0.25*tper}
+.meas tran bleave4 WHEN v(NCB)='0.9*vdd' FALL=1 TD={t0+4*tper+0.25*tper}
+.meas tran aoff4 WHEN v(NCA)='0.1*vdd' FALL=1 TD={t0+4*tper+0.25*tper}
+.meas tran boff4 WHEN v(NCB)='0.1*vdd' FALL=1 TD={t0+4*tper+0.25*tper}
+.meas tran aon4 WHEN v(NCA)='0.1*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
+.meas tran bon4 WHEN v(NCB)='0.1*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
+.meas tran aarrive4 WHEN v(NCA)='0.9*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
+.meas tran barrive4 WHEN v(NCB)='0.9*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
 .meas tran aboff4 WHEN v(CAB)='0.9*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
 .meas tran bboff4 WHEN v(CBB)='0.9*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
 .meas tran abon4 WHEN v(CAB)='0.9*vdd' FALL=1 TD={t0+4*tper+0.25*tper}
@@ -200,8 +219,8 @@ CDACNB DACNB VSS 150f
 
 * Output chopper against the input chopper: its break lags the input break (50 % crossings,
 * true phases and complements) and both remake before PH2E rises. Earlier of the two edges, as above.
-.meas tran ihalf2 WHEN v(CA)='vdd/2' FALL=1 TD={t0+2*tper+0.25*tper}
-.meas tran jhalf2 WHEN v(CB)='vdd/2' FALL=1 TD={t0+2*tper+0.25*tper}
+.meas tran ihalf2 WHEN v(NCA)='vdd/2' FALL=1 TD={t0+2*tper+0.25*tper}
+.meas tran jhalf2 WHEN v(NCB)='vdd/2' FALL=1 TD={t0+2*tper+0.25*tper}
 .meas tran ohalf2 WHEN v(CAO)='vdd/2' FALL=1 TD={t0+2*tper+0.25*tper}
 .meas tran qhalf2 WHEN v(CBO)='vdd/2' FALL=1 TD={t0+2*tper+0.25*tper}
 .meas tran ibhalf2 WHEN v(CAB)='vdd/2' RISE=1 TD={t0+2*tper+0.25*tper}
@@ -214,11 +233,11 @@ CDACNB DACNB VSS 150f
 .meas tran qarrive2 WHEN v(CBO)='0.9*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
 .meas tran obarrive2 WHEN v(CAOB)='0.1*vdd' FALL=1 TD={t0+2*tper+0.25*tper}
 .meas tran qbarrive2 WHEN v(CBOB)='0.1*vdd' FALL=1 TD={t0+2*tper+0.25*tper}
-.meas tran ph2eup2 WHEN v(PH2E)='0.1*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
+.meas tran ph2eup2 WHEN v(NPH2E)='0.1*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
 .meas tran inbefore2 PARAM='(ph2eup2-min(aarrive2,barrive2))*1e9'
 .meas tran outbefore2 PARAM='(ph2eup2-max(min(oarrive2,qarrive2),min(obarrive2,qbarrive2)))*1e9'
-.meas tran ihalf3 WHEN v(CA)='vdd/2' FALL=1 TD={t0+3*tper+0.25*tper}
-.meas tran jhalf3 WHEN v(CB)='vdd/2' FALL=1 TD={t0+3*tper+0.25*tper}
+.meas tran ihalf3 WHEN v(NCA)='vdd/2' FALL=1 TD={t0+3*tper+0.25*tper}
+.meas tran jhalf3 WHEN v(NCB)='vdd/2' FALL=1 TD={t0+3*tper+0.25*tper}
 .meas tran ohalf3 WHEN v(CAO)='vdd/2' FALL=1 TD={t0+3*tper+0.25*tper}
 .meas tran qhalf3 WHEN v(CBO)='vdd/2' FALL=1 TD={t0+3*tper+0.25*tper}
 .meas tran ibhalf3 WHEN v(CAB)='vdd/2' RISE=1 TD={t0+3*tper+0.25*tper}
@@ -231,11 +250,11 @@ CDACNB DACNB VSS 150f
 .meas tran qarrive3 WHEN v(CBO)='0.9*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
 .meas tran obarrive3 WHEN v(CAOB)='0.1*vdd' FALL=1 TD={t0+3*tper+0.25*tper}
 .meas tran qbarrive3 WHEN v(CBOB)='0.1*vdd' FALL=1 TD={t0+3*tper+0.25*tper}
-.meas tran ph2eup3 WHEN v(PH2E)='0.1*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
+.meas tran ph2eup3 WHEN v(NPH2E)='0.1*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
 .meas tran inbefore3 PARAM='(ph2eup3-min(aarrive3,barrive3))*1e9'
 .meas tran outbefore3 PARAM='(ph2eup3-max(min(oarrive3,qarrive3),min(obarrive3,qbarrive3)))*1e9'
-.meas tran ihalf4 WHEN v(CA)='vdd/2' FALL=1 TD={t0+4*tper+0.25*tper}
-.meas tran jhalf4 WHEN v(CB)='vdd/2' FALL=1 TD={t0+4*tper+0.25*tper}
+.meas tran ihalf4 WHEN v(NCA)='vdd/2' FALL=1 TD={t0+4*tper+0.25*tper}
+.meas tran jhalf4 WHEN v(NCB)='vdd/2' FALL=1 TD={t0+4*tper+0.25*tper}
 .meas tran ohalf4 WHEN v(CAO)='vdd/2' FALL=1 TD={t0+4*tper+0.25*tper}
 .meas tran qhalf4 WHEN v(CBO)='vdd/2' FALL=1 TD={t0+4*tper+0.25*tper}
 .meas tran ibhalf4 WHEN v(CAB)='vdd/2' RISE=1 TD={t0+4*tper+0.25*tper}
@@ -248,7 +267,7 @@ CDACNB DACNB VSS 150f
 .meas tran qarrive4 WHEN v(CBO)='0.9*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
 .meas tran obarrive4 WHEN v(CAOB)='0.1*vdd' FALL=1 TD={t0+4*tper+0.25*tper}
 .meas tran qbarrive4 WHEN v(CBOB)='0.1*vdd' FALL=1 TD={t0+4*tper+0.25*tper}
-.meas tran ph2eup4 WHEN v(PH2E)='0.1*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
+.meas tran ph2eup4 WHEN v(NPH2E)='0.1*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
 .meas tran inbefore4 PARAM='(ph2eup4-min(aarrive4,barrive4))*1e9'
 .meas tran outbefore4 PARAM='(ph2eup4-max(min(oarrive4,qarrive4),min(obarrive4,qbarrive4)))*1e9'
 .meas tran output_lag_min_ns PARAM='min(min(min(lag2,lag3),lag4),min(min(lagb2,lagb3),lagb4))'
@@ -265,14 +284,14 @@ CDACNB DACNB VSS 150f
 .meas tran hold_droop_mv PARAM='max(abs(hold3_late-hold3_early),abs(hold4_late-hold4_early))*1e3'
 
 * chopper state in ph2 of periods 2 to 5, which must alternate
-.meas tran ca2_v FIND v(CA) AT={t0+2*tper+0.75*tper}
-.meas tran cb2_v FIND v(CB) AT={t0+2*tper+0.75*tper}
-.meas tran ca3_v FIND v(CA) AT={t0+3*tper+0.75*tper}
-.meas tran cb3_v FIND v(CB) AT={t0+3*tper+0.75*tper}
-.meas tran ca4_v FIND v(CA) AT={t0+4*tper+0.75*tper}
-.meas tran cb4_v FIND v(CB) AT={t0+4*tper+0.75*tper}
-.meas tran ca5_v FIND v(CA) AT={t0+5*tper+0.75*tper}
-.meas tran cb5_v FIND v(CB) AT={t0+5*tper+0.75*tper}
+.meas tran ca2_v FIND v(NCA) AT={t0+2*tper+0.75*tper}
+.meas tran cb2_v FIND v(NCB) AT={t0+2*tper+0.75*tper}
+.meas tran ca3_v FIND v(NCA) AT={t0+3*tper+0.75*tper}
+.meas tran cb3_v FIND v(NCB) AT={t0+3*tper+0.75*tper}
+.meas tran ca4_v FIND v(NCA) AT={t0+4*tper+0.75*tper}
+.meas tran cb4_v FIND v(NCB) AT={t0+4*tper+0.75*tper}
+.meas tran ca5_v FIND v(NCA) AT={t0+5*tper+0.75*tper}
+.meas tran cb5_v FIND v(NCB) AT={t0+5*tper+0.75*tper}
 
 * DAC select in ph2 of periods 2 to 4, where BIT is 0, 1, 0
 .meas tran bit2_v FIND v(BIT) AT={t0+2*tper+0.75*tper}
@@ -319,7 +338,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata clkgen_phases.dat v(clk) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(dacp) v(dacpb) v(dacn) v(dacnb) v(ca) v(cab) v(cb) v(cbb) v(cao) v(caob) v(cbo) v(cbob)
+wrdata clkgen_phases.dat v(vgate) v(vchop) v(clk) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(dacp) v(dacpb) v(dacn) v(dacnb) v(ca) v(cab) v(cb) v(cbb) v(cao) v(caob) v(cbo) v(cbob)
 quit
 .endc
 

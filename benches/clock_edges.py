@@ -1,8 +1,8 @@
 """Edge times of clkgen_phases, from the waveforms its deck writes: python3 -m benches.clock_edges [FILE].
 
-Each edge is timed against the CLK edge that launches it, at 10 % and 90 % of AVDD. Whether a
-switch counts as on or off follows the deck's non-overlap measures: an nMOS gate is off below
-10 % of AVDD, a pMOS gate above 90 %.
+Each edge is timed against the CLK edge that launches it, at 10 % and 90 % of its high level:
+AVDD, or the gate rail for PH1E, PH2E, CA and CB. Whether a switch counts as on or off follows
+the deck's non-overlap measures: an nMOS gate is off below 10 %, a pMOS gate above 90 %.
 """
 
 import argparse
@@ -27,7 +27,10 @@ LAUNCH = {
 }
 CHOPPER = ("ca", "cab", "cb", "cbb", "cao", "caob", "cbo", "cbob")
 NETS = tuple(LAUNCH) + CHOPPER
-VECTORS = ["clk"] + list(NETS)
+VECTORS = ["clk", "vgate", "vchop"] + list(NETS)
+
+# nets whose drivers run from a gate rail, and the rail
+RAILS = {"ph1e": "vgate", "ph2e": "vgate", "ca": "vchop", "cb": "vchop"}
 
 
 def edge_name(net, rising, percent):
@@ -48,8 +51,16 @@ class Edges:
         self.rises = rises[list(RISES)]
         self.falls = falls[list(FALLS)]
 
+    def high(self, net):
+        """A net's high level: AVDD, or the mean of its rail over the measured cycles."""
+        if net not in RAILS:
+            return self.avdd
+        time = self.waves["time"]
+        inside = (time >= self.falls[0]) & (time <= self.rises[-1])
+        return float(np.mean(self.waves[RAILS[net]][inside]))
+
     def times(self, net, rising, percent):
-        return crossings(self.waves["time"], self.waves[net], self.avdd * percent / 100, rising=rising)
+        return crossings(self.waves["time"], self.waves[net], self.high(net) * percent / 100, rising=rising)
 
     def after(self, launches, net, rising, percent):
         """Each launch paired with the net's first crossing in the half period after it, where there is one."""
@@ -163,6 +174,7 @@ def figures(waves, avdd):
             for percent in (10, 50, 90):
                 found[edge_name(net, rising, percent)] = edges.relative(net, rising, percent) * 1e9
     found["clk_period_ns"] = edges.period * 1e9
+    found |= {f"level_{net}_v": edges.high(net) for net in RAILS}
     found |= {name: value * 1e9 for name, value in dac_figures(edges).items()}
     found |= {name: value * 1e9 for name, value in output_chopper_figures(edges).items()}
     found |= window_figures(edges, found)

@@ -28,6 +28,9 @@ START = 1.5e-6
 SIGNALS = ["PH1", "PH1E", "PH2", "PH2E", "DACP", "DACN", "CA", "CB", "CAO", "CBO"]
 PHASE_ONE = ("PH1", "PH1E")
 
+# true phases that clkgen drives from a gate rail, not from AVDD
+RAIL_NETS = ("PH1E", "PH2E", "CA", "CB")
+
 # the corner's conditions, which a run must share with the table's row
 CONDITIONS = {"process": "SIGNOFF_PROCESS", "vdd": "SIGNOFF_VDD", "temp": "SIGNOFF_TEMP", "vddd": "SIGNOFF_VDDD"}
 
@@ -80,6 +83,15 @@ class Timing:
         if not t90 < t50 < t10:
             raise TimingError(f"{net} falls out of order at {self.corner}")
         return [(t90 - (t50 - t90) / 4, 1.0), (t90, 0.9), (t50, 0.5), (t10, 0.1), (t10 + (t10 - t50) / 4, 0.0)]
+
+    def high(self, net):
+        """The net's high level in the PWL: its gate rail's, as measured, or the supply."""
+        if net not in RAIL_NETS:
+            return "vdd"
+        try:
+            return f"{self.row[f'level_{net.lower()}_v']:.4f}"
+        except KeyError:
+            raise TimingError(f"the clock table has no level of {net} at {self.corner}") from None
 
     def half(self, net, rising):
         return self.row[f"edge_{net.lower()}_{'rise' if rising else 'fall'}_50_ns"] * 1e-9
@@ -180,12 +192,12 @@ def waveforms(cycles, corner_timing, repeat=False):
     return waves, length
 
 
-def source_lines(net, points, length, repeat):
-    """A PWL behind the driver resistance, ramped with the supply."""
+def source_lines(net, points, length, repeat, high="vdd"):
+    """A PWL behind the driver resistance, ramped with the supply, between 0 and high."""
     if points[-1][0] < length:
         points = points + [(length, points[-1][1])]
-    values = ["0 0", f"{RAMP * 1e9:.4f}n {{{points[0][1]:g}*vdd}}"]
-    values += [f"{(START + time) * 1e9:.4f}n {{{level:g}*vdd}}" for time, level in points]
+    values = ["0 0", f"{RAMP * 1e9:.4f}n {{{points[0][1]:g}*{high}}}"]
+    values += [f"{(START + time) * 1e9:.4f}n {{{level:g}*{high}}}" for time, level in points]
     tail = f" r={START * 1e9:.4f}n" if repeat else ""
     return [f"V{net} {net}_SRC VSS PWL({' '.join(values)}){tail}", f"R{net} {net}_SRC {net} {DRIVER_OHMS}"]
 
@@ -197,7 +209,7 @@ def write(path, title, cycles, corner_timing, repeat=False, parameters=""):
              f".param ramp={RAMP * 1e9:g}n start={START * 1e9:g}n{parameters}", ""]
     for signal in SIGNALS:
         for net in (signal, signal + "B"):
-            lines += source_lines(net, waves[net], length, repeat)
+            lines += source_lines(net, waves[net], length, repeat, corner_timing.high(net))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
