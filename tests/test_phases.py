@@ -22,6 +22,7 @@ def _row(process="tt", vdd=3.3, temp=27, vddd=1.2, dac_rise=8.0):
                 for percent in (10, 50, 90):
                     fraction = percent / 100 if edge == "rise" else 1 - percent / 100
                     row[f"edge_{net}{suffix}_{edge}_{percent}_ns"] = start + fraction
+    row |= {"level_ph1e_v": 2.75, "level_ph2e_v": 2.75, "level_ca_v": 3.0, "level_cb_v": 3.0}
     return row
 
 
@@ -95,6 +96,24 @@ def test_written_files_name_their_corner(tmp_path):
     assert re.search(r"(?m)^\.param .*step_start=\S+n step_hold=\S+n", settle)
     offset = (tmp_path / "run" / "offset_phases.inc").read_text()
     assert offset.count(" r=1500.0000n") == 20
+
+
+def test_rail_phases_swing_to_their_rail(tmp_path):
+    timing = phases.timing("tt", _table(tmp_path, {"tt": _row()}), environment={})
+    phases.write_benches(tmp_path / "run", timing)
+    sources = {line.split()[0]: line for line in (tmp_path / "run" / "offset_phases.inc").read_text().splitlines()
+               if line.startswith("V")}
+    assert "*2.7500}" in sources["VPH2E"] and "*vdd}" not in sources["VPH2E"]
+    assert "*3.0000}" in sources["VCA"]
+    assert "*vdd}" in sources["VPH2EB"] and "*vdd}" in sources["VCAO"]
+
+
+def test_missing_rail_level_stops_the_bench(tmp_path):
+    row = _row()
+    del row["level_ca_v"]
+    timing = phases.timing("tt", _table(tmp_path, {"tt": row}), environment={})
+    with pytest.raises(phases.TimingError, match="level of CA"):
+        phases.write_benches(tmp_path / "run", timing)
 
 
 def test_committed_table_holds_every_corner():
