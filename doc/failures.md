@@ -48,6 +48,29 @@ Each failure met while bringing gulchop up, with its cause and the fix that went
 
 **Weak common-mode loop after the noise degeneration.** With each side's fixed and CMFB-steered sinks over one shared 2.1 kohm, the CMFB halves' transconductance was divided by about 1 + gm R. OTA1's common-mode crossover at ss_hot fell from 14.9 to 4.9 MHz, and with mismatch the output common mode of x1 spread by several times more across samples in the offset bench. The CMFB halves now go straight to VSS and only the fixed halves keep their degeneration (4.2 kohm each, the same 0.33 V), in OTA1 and OTA2 alike. VBN then sits 0.33 V above what a plain sink needs, so the refresh capacitors charge to a plain diode of their own (CMREF, 20 uA in OTA1 and 10 uA in OTA2) instead of VBN. The crossover is back at 15.6 MHz at ss_hot (doc/ota1_noise.md), at the cost of the CMFB halves' noise, which is plain again. At the operating point over four mismatch samples at tt (schematic OTA1), the output common mode now sits within 2.7 mV (sigma) of VCMO, against 6.1 mV with the shared resistor. Most of the spread of x1's absolute level (12 to 14 mV sigma) is VCMO itself, which follows the mismatch of the bias block's resistor string.
 
+**Settling missed at 9 uA of IBIAS.** IBIAS comes from an on-chip reference that holds it to about +/-10 %, and OTA1's tail was 16 times IBIAS, with slewing taking about 28 of the 80 ns that settle allows. Once settle took IBIAS as a parameter (`--at ibias=...`), the extracted integ1 read 361.8 uV at ss_hot with 9 uA against the 200 uV limit, 179.4 uV with 10 uA and 96.2 uV with 11 uA. The other corners stayed low at 9 uA: 15.4 uV at tt, 26.3 uV at ss_cold, 0.35 uV at ff_cold (local `signoff sim` runs of 9c70476, build/bt/base_sshot and base_others). Moving IBIAS itself, which scales every mirror, read 130.1, 72.4 and 55.3 uV at ss_hot with 10.5, 11.5 and 12 uA. It also showed the price: OTA1's margin between the phases fell by about 1 degree for each 10 % of current (66.3, 65.2, 64.2, 63.3 and 62.2 degrees at 9, 10, 11, 12 and 13.2 uA at ss_hot). A side of OTA1 slews with half the tail only while the sinks and sources leave that much current, so the tail, the pMOS sources and both halves of the folding sinks rose together. Their degeneration resistors were widened by the same factor, so every current density and every drop stays as it was.
+- 1.2 times (tail 96u, sources 48u, sinks 38.4u), 0.4 pF lead capacitors: 105.1, 53.1 and 28.9 uV at ss_hot with 9, 10 and 11 uA. OTA1's margin between the phases fell to 62.9 degrees at ss_hot (10 uA) and 61.9 (11 uA).
+- 1.15 times, 0.4 pF: 139.9 uV at 9 uA and 38.3 uV at 11 uA, with 63.5 degrees at ss_hot. The ss_bcs_hot crossing fell to 60.2, 59.2 and 58.2 degrees at 9, 10 and 11 uA (62.1 before at 10 uA), under the row's 60.
+- OTA1's lead network with the 1.2 times currents, loops on the schematic OTA1, margin at ss_bcs_hot with 11 uA and at ss_hot with 10 uA:
+  - 0.5 pF and 2 kohm: 61.7 and 67.0 degrees.
+  - 0.6 pF and 2 kohm: 65.5 and 70.5 degrees.
+  - 0.4 pF and 1.6 kohm: 56.6 and 62.0 degrees.
+  - 0.4 pF and 2.5 kohm: 58.6 and 63.2 degrees.
+  - 0.5 pF and 1.6 kohm: 60.6 and 66.3 degrees.
+  - 0.5 pF and 2.5 kohm: 62.5 and 66.7 degrees.
+- The lead capacitor is charged while OTA1 slews. With 0.6 pF, settle read 145.4 uV at ss_hot with 9 uA and 40.1 uV with 11 uA; with 0.5 pF it read 122.7 and 33.8 uV.
+
+OTA1 now has the 1.2 times currents and 0.5 pF lead capacitors (commit 9bf4660), with DRC, LVS and extraction clean and 225,850 um2. Figures on the extracted integ1:
+- settle: 122.7, 61.9 and 33.8 uV at ss_hot with 9, 10 and 11 uA, and at most 5.7 uV at the other corners over 9 to 11 uA (build/bt/final_settle). At the ss_bcs_hot crossing it reads 11.1 uV with 9 uA.
+- OTA1's margins, loops on its schematic: 65.9 degrees or more at the four corners over 9 to 11 uA (ss_hot 68.2, 67.0 and 65.9 degrees at 9, 10 and 11 uA), and common-mode 93.4 degrees or more. At the ss_bcs_hot crossing: 63.7, 62.7 and 61.7 degrees.
+- Noise row at 105 C: 10.46 to 11.47 uVrms (10.41 to 11.40 before), and 11.44 and 11.50 uVrms at ff_cold with 9 and 11 uA.
+- Peak SNDR of the model at ss_hot: 86.51 dB (86.73 dB in the CI run of 5069cba, with scatters of 0.10 and 0.08 dB). The -3 dBFS point fell more, from 85.82 to 85.39 dB. OTA1's lowest DC gain at ss_hot fell from 73.7 to 72.4 dB, since the cascodes now carry 1.2 times the current at the same width. Cascodes 1.2 times as wide (48u, a scratch copy, not kept) brought the gain back to 73.4 dB but the peak SNDR only to 86.52 dB, at 66.7 degrees and 1,490 um2 more, so they stay at 40u.
+- Current and power at tt: OTA1 draws 408.1 uA from AVDD against 343.9 uA in bias_op, and the power row reads 2.255 mW against 2.04 mW and the limit of 2.4 mW (build/bt/final_modulator).
+- Offset row, 20 samples at tt: -102.5 to +47.1 uV (mean -27.7 uV, sigma 24.9 uV; build/bt/final_offset). The CI run of 5069cba read -92.6 to +81.8 uV (mean -5.4 uV, sigma 29.1 uV). The samples do not pair up. The layout moved, so Magic numbers the extracted devices in another order, and each sample's draws land on other devices: the ph2e switches are X0 and X23 in the old extraction and X102 and X129 in the new one. Sample 2, for one, reads -37.9 uV against +18.9 uV. The run without mismatch reads -18.16 uV against -18.14 uV for the old design (local runs at tt). So the systematic part is unchanged, and both 20-sample means lie within about two standard errors (6 uV) of it. The row holds with 47.5 uV of margin (57.4 uV before). Read that change as another draw, not as a shift, though only a second seed would show it.
+- The planted fault bias_diode_width still applies and still misses settle at three corners: 278.3 uV at tt, 3194 uV at ss_hot and 211 uV at ss_cold, with 10.1 uV at ff_cold (a patched copy, /tmp/bt/fault).
+
+`make bias-tolerance` runs settle and the model at both ends of the range at every corner (doc/bias_tolerance.md).
+
 ## Integrators
 
 **Dead bias in the first integrator bench.** The bench's IBIAS source was written the wrong way round, so no current reached the bias block and VBP sat at 3.26 V. The source now pushes 10 uA into the pin.
