@@ -48,7 +48,7 @@ XFLOP FLOPQ FLOPQN DCLKD BITD DVDD DVDD VSS sg13g2_dfrbp_1
 CPH1 PH1 VSS 300f
 CPH1B PH1B VSS 300f
 * The early true phases drive only the summing-node and reset nMOS of both integrators (13 um
-* of 0.45 um gates on PH2E) and their wires, about 70 fF, so they take 100 fF. They run from
+* of 0.45 um gates on PH2E) and their wires, about 70 fF, so they take 100 fF. PH1E runs from
 * VGATE, whose source a heavier load would pull down.
 CPH1E PH1E VSS 100f
 CPH1EB PH1EB VSS 300f
@@ -73,20 +73,19 @@ CDACNB DACNB VSS 150f
 * Start from zero charge, as at power-up. The divider and the latches have no reset and must
 * settle on their own within the two periods before the measurements.
 .tran 0.5n {t0+6.1*tper} 0 5n uic
-.save v(NPH1E) v(NPH2E) v(NCA) v(NCB) v(VGATE) v(VCHOP) v(CLK) v(PH1) v(PH1B) v(PH1E) v(PH1EB) v(PH2) v(PH2B) v(PH2E) v(PH2EB) v(CA) v(CAB) v(CB) v(CBB) v(CAO) v(CAOB) v(CBO) v(CBOB) v(XDUT.HOLD) v(XDUT.LATE1)
+.save v(NPH1E) v(NCA) v(NCB) v(VGATE) v(VCHOP) v(CLK) v(PH1) v(PH1B) v(PH1E) v(PH1EB) v(PH2) v(PH2B) v(PH2E) v(PH2EB) v(CA) v(CAB) v(CB) v(CBB) v(CAO) v(CAOB) v(CBO) v(CBOB) v(XDUT.HOLD) v(XDUT.LATE1)
 + v(DACP) v(DACPB) v(DACN) v(DACNB) v(STROBE) v(BIT) v(BITD) v(DCLKD) v(FLOPQ) i(VAVDD) i(VAVDDCLK)
 
-* PH1E, PH2E, CA and CB swing to their gate rails, so their measures read them scaled to AVDD,
+* PH1E, CA and CB swing to their gate rails, so their measures read them scaled to AVDD,
 * and each threshold is then that fraction of the net's own rail
 BNPH1E NPH1E 0 V='v(PH1E)/v(VGATE)*vdd'
-BNPH2E NPH2E 0 V='v(PH2E)/v(VGATE)*vdd'
 BNCA NCA 0 V='v(CA)/v(VCHOP)*vdd'
 BNCB NCB 0 V='v(CB)/v(VCHOP)*vdd'
 
 * Non-overlap in ns, each switch counted off below 10 % (nMOS gate) or above 90 % (pMOS gate) of AVDD.
 * ph1 to ph2 uses the last ph1 edge and the first ph2 edge, and the other way round, in periods 2 to 4.
 .meas tran ph1off2 WHEN v(PH1)='0.1*vdd' FALL=1 TD={t0+2*tper+0.25*tper}
-.meas tran ph2eon2 WHEN v(NPH2E)='0.1*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
+.meas tran ph2eon2 WHEN v(PH2E)='0.1*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
 .meas tran ph1boff2 WHEN v(PH1B)='0.9*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
 .meas tran ph2ebon2 WHEN v(PH2EB)='0.9*vdd' FALL=1 TD={t0+2*tper+0.25*tper}
 .meas tran ph2off2 WHEN v(PH2)='0.1*vdd' FALL=1 TD={t0+3*tper-0.25*tper}
@@ -98,7 +97,7 @@ BNCB NCB 0 V='v(CB)/v(VCHOP)*vdd'
 .meas tran gap21_2 PARAM='(ph1eon2-ph2off2)*1e9'
 .meas tran gap21b_2 PARAM='(ph1ebon2-ph2boff2)*1e9'
 .meas tran ph1off3 WHEN v(PH1)='0.1*vdd' FALL=1 TD={t0+3*tper+0.25*tper}
-.meas tran ph2eon3 WHEN v(NPH2E)='0.1*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
+.meas tran ph2eon3 WHEN v(PH2E)='0.1*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
 .meas tran ph1boff3 WHEN v(PH1B)='0.9*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
 .meas tran ph2ebon3 WHEN v(PH2EB)='0.9*vdd' FALL=1 TD={t0+3*tper+0.25*tper}
 .meas tran ph2off3 WHEN v(PH2)='0.1*vdd' FALL=1 TD={t0+4*tper-0.25*tper}
@@ -110,7 +109,7 @@ BNCB NCB 0 V='v(CB)/v(VCHOP)*vdd'
 .meas tran gap21_3 PARAM='(ph1eon3-ph2off3)*1e9'
 .meas tran gap21b_3 PARAM='(ph1ebon3-ph2boff3)*1e9'
 .meas tran ph1off4 WHEN v(PH1)='0.1*vdd' FALL=1 TD={t0+4*tper+0.25*tper}
-.meas tran ph2eon4 WHEN v(NPH2E)='0.1*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
+.meas tran ph2eon4 WHEN v(PH2E)='0.1*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
 .meas tran ph1boff4 WHEN v(PH1B)='0.9*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
 .meas tran ph2ebon4 WHEN v(PH2EB)='0.9*vdd' FALL=1 TD={t0+4*tper+0.25*tper}
 .meas tran ph2off4 WHEN v(PH2)='0.1*vdd' FALL=1 TD={t0+5*tper-0.25*tper}
@@ -129,19 +128,19 @@ BNCB NCB 0 V='v(CB)/v(VCHOP)*vdd'
 * early fall, 50 % to 50 %
 .meas tran ph1efall2 WHEN v(NPH1E)='vdd/2' FALL=1 TD={t0+2*tper+0.25*tper}
 .meas tran ph1fall2 WHEN v(PH1)='vdd/2' FALL=1 TD={t0+2*tper+0.25*tper}
-.meas tran ph2efall2 WHEN v(NPH2E)='vdd/2' FALL=1 TD={t0+3*tper-0.25*tper}
+.meas tran ph2efall2 WHEN v(PH2E)='vdd/2' FALL=1 TD={t0+3*tper-0.25*tper}
 .meas tran ph2fall2 WHEN v(PH2)='vdd/2' FALL=1 TD={t0+3*tper-0.25*tper}
 .meas tran early1_2 PARAM='(ph1fall2-ph1efall2)*1e9'
 .meas tran early2_2 PARAM='(ph2fall2-ph2efall2)*1e9'
 .meas tran ph1efall3 WHEN v(NPH1E)='vdd/2' FALL=1 TD={t0+3*tper+0.25*tper}
 .meas tran ph1fall3 WHEN v(PH1)='vdd/2' FALL=1 TD={t0+3*tper+0.25*tper}
-.meas tran ph2efall3 WHEN v(NPH2E)='vdd/2' FALL=1 TD={t0+4*tper-0.25*tper}
+.meas tran ph2efall3 WHEN v(PH2E)='vdd/2' FALL=1 TD={t0+4*tper-0.25*tper}
 .meas tran ph2fall3 WHEN v(PH2)='vdd/2' FALL=1 TD={t0+4*tper-0.25*tper}
 .meas tran early1_3 PARAM='(ph1fall3-ph1efall3)*1e9'
 .meas tran early2_3 PARAM='(ph2fall3-ph2efall3)*1e9'
 .meas tran ph1efall4 WHEN v(NPH1E)='vdd/2' FALL=1 TD={t0+4*tper+0.25*tper}
 .meas tran ph1fall4 WHEN v(PH1)='vdd/2' FALL=1 TD={t0+4*tper+0.25*tper}
-.meas tran ph2efall4 WHEN v(NPH2E)='vdd/2' FALL=1 TD={t0+5*tper-0.25*tper}
+.meas tran ph2efall4 WHEN v(PH2E)='vdd/2' FALL=1 TD={t0+5*tper-0.25*tper}
 .meas tran ph2fall4 WHEN v(PH2)='vdd/2' FALL=1 TD={t0+5*tper-0.25*tper}
 .meas tran early1_4 PARAM='(ph1fall4-ph1efall4)*1e9'
 .meas tran early2_4 PARAM='(ph2fall4-ph2efall4)*1e9'
@@ -233,7 +232,7 @@ BNCB NCB 0 V='v(CB)/v(VCHOP)*vdd'
 .meas tran qarrive2 WHEN v(CBO)='0.9*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
 .meas tran obarrive2 WHEN v(CAOB)='0.1*vdd' FALL=1 TD={t0+2*tper+0.25*tper}
 .meas tran qbarrive2 WHEN v(CBOB)='0.1*vdd' FALL=1 TD={t0+2*tper+0.25*tper}
-.meas tran ph2eup2 WHEN v(NPH2E)='0.1*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
+.meas tran ph2eup2 WHEN v(PH2E)='0.1*vdd' RISE=1 TD={t0+2*tper+0.25*tper}
 .meas tran inbefore2 PARAM='(ph2eup2-min(aarrive2,barrive2))*1e9'
 .meas tran outbefore2 PARAM='(ph2eup2-max(min(oarrive2,qarrive2),min(obarrive2,qbarrive2)))*1e9'
 .meas tran ihalf3 WHEN v(NCA)='vdd/2' FALL=1 TD={t0+3*tper+0.25*tper}
@@ -250,7 +249,7 @@ BNCB NCB 0 V='v(CB)/v(VCHOP)*vdd'
 .meas tran qarrive3 WHEN v(CBO)='0.9*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
 .meas tran obarrive3 WHEN v(CAOB)='0.1*vdd' FALL=1 TD={t0+3*tper+0.25*tper}
 .meas tran qbarrive3 WHEN v(CBOB)='0.1*vdd' FALL=1 TD={t0+3*tper+0.25*tper}
-.meas tran ph2eup3 WHEN v(NPH2E)='0.1*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
+.meas tran ph2eup3 WHEN v(PH2E)='0.1*vdd' RISE=1 TD={t0+3*tper+0.25*tper}
 .meas tran inbefore3 PARAM='(ph2eup3-min(aarrive3,barrive3))*1e9'
 .meas tran outbefore3 PARAM='(ph2eup3-max(min(oarrive3,qarrive3),min(obarrive3,qbarrive3)))*1e9'
 .meas tran ihalf4 WHEN v(NCA)='vdd/2' FALL=1 TD={t0+4*tper+0.25*tper}
@@ -267,7 +266,7 @@ BNCB NCB 0 V='v(CB)/v(VCHOP)*vdd'
 .meas tran qarrive4 WHEN v(CBO)='0.9*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
 .meas tran obarrive4 WHEN v(CAOB)='0.1*vdd' FALL=1 TD={t0+4*tper+0.25*tper}
 .meas tran qbarrive4 WHEN v(CBOB)='0.1*vdd' FALL=1 TD={t0+4*tper+0.25*tper}
-.meas tran ph2eup4 WHEN v(NPH2E)='0.1*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
+.meas tran ph2eup4 WHEN v(PH2E)='0.1*vdd' RISE=1 TD={t0+4*tper+0.25*tper}
 .meas tran inbefore4 PARAM='(ph2eup4-min(aarrive4,barrive4))*1e9'
 .meas tran outbefore4 PARAM='(ph2eup4-max(min(oarrive4,qarrive4),min(obarrive4,qbarrive4)))*1e9'
 .meas tran output_lag_min_ns PARAM='min(min(min(lag2,lag3),lag4),min(min(lagb2,lagb3),lagb4))'

@@ -1,7 +1,7 @@
 """Edge times of clkgen_phases, from the waveforms its deck writes: python3 -m benches.clock_edges [FILE].
 
 Each edge is timed against the CLK edge that launches it, at 10 % and 90 % of its high level:
-AVDD, or the gate rail for PH1E, PH2E, CA and CB. Whether a switch counts as on or off follows
+AVDD, or the gate rail for PH1E, CA and CB. Whether a switch counts as on or off follows
 the deck's non-overlap measures: an nMOS gate is off below 10 %, a pMOS gate above 90 %.
 """
 
@@ -30,7 +30,7 @@ NETS = tuple(LAUNCH) + CHOPPER
 VECTORS = ["clk", "vgate", "vchop"] + list(NETS)
 
 # nets whose drivers run from a gate rail, and the rail
-RAILS = {"ph1e": "vgate", "ph2e": "vgate", "ca": "vchop", "cb": "vchop"}
+RAILS = {"ph1e": "vgate", "ca": "vchop", "cb": "vchop"}
 
 
 def edge_name(net, rising, percent):

@@ -34,8 +34,8 @@ CWX2N X2N VSS 15f
 XI1 avdd 0 sum1p sum1n chin1p chin1n in1p in1n out1p out1n x1p x1n vbp vbpc vbn vbnc vcmo
 + ph1 ph1b ph2 ph2b ca cab cb cbb cao caob cbo cbob ref bench_integ1_core
 * integ1's summing-node switch width
-XMSUMP right1p vgate sum1p 0 sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
-XMSUMN right1n vgate sum1n 0 sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XMSUMP right1p ph2 sum1p 0 sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XMSUMN right1n ph2 sum1n 0 sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
 XMCMP right1p ph1 vcmi 0 sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
 XMCMN right1n ph1 vcmi 0 sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
 XCS1P right1p left1p bench_cs1_side
@@ -67,8 +67,8 @@ XHMSUMN vcmi ph1 hsum1n 0 sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p p
 
 * OTA2 integrating, with integ2's ph2 gates
 XI2 avdd 0 sum2p sum2n in2p in2n x2p x2n vbp vbpc vbn vbnc vcmo ph1 ph1b ph2 ph2b ref loops_integ2_core
-XMSUM2P right2p vgate sum2p 0 sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSUM2N right2n vgate sum2n 0 sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSUM2P right2p ph2 sum2p 0 sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSUM2N right2n ph2 sum2n 0 sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCM2P right2p ph1 vcmi 0 sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCM2N right2n ph1 vcmi 0 sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCS2P right2p left2p integ2_unit

@@ -7,8 +7,8 @@ gulchop ota1_noise: OTA1's noise at the summing nodes in ph2, by device group
 * integrating: ph2 gates, Cs1 to REFP and REFN, Cg plates shorted
 XI1 avdd 0 sum1p sum1n chin1p chin1n in1p in1n out1p out1n x1p x1n vbp vbpc vbn vbnc vcmo
 + ph1 ph1b ph2 ph2b ca cab cb cbb cao caob cbo cbob ref bench_integ1_core
-XMSUMP right1p vgate sum1p 0 sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
-XMSUMN right1n vgate sum1n 0 sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XMSUMP right1p ph2 sum1p 0 sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
+XMSUMN right1n ph2 sum1n 0 sg13_hv_nmos w=3.6u l=0.45u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u
 XMCMP right1p ph1 vcmi 0 sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMCMN right1n ph1 vcmi 0 sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XCS1P right1p left1p bench_cs1_side

@@ -29,7 +29,7 @@ SIGNALS = ["PH1", "PH1E", "PH2", "PH2E", "DACP", "DACN", "CA", "CB", "CAO", "CBO
 PHASE_ONE = ("PH1", "PH1E")
 
 # true phases that clkgen drives from a gate rail, not from AVDD
-RAIL_NETS = ("PH1E", "PH2E", "CA", "CB")
+RAIL_NETS = ("PH1E", "CA", "CB")
 
 # the corner's conditions, which a run must share with the table's row
 CONDITIONS = {"process": "SIGNOFF_PROCESS", "vdd": "SIGNOFF_VDD", "temp": "SIGNOFF_TEMP", "vddd": "SIGNOFF_VDDD"}

@@ -15,15 +15,15 @@ XON2 AVDD VSS PH2B ON2 clkgen_slowinv wn=0.3u lnmos=14u wp=1u lpmos=0.45u
 * switches turn off before the nMOS ones.
 XDRV1EB AVDD VSS EARLY1 PH1EB clkgen_driver wn=4u wp=8u
 XPRE1E AVDD VSS EARLY1 PRE1E clkgen_inv wn=1.5u wp=3u
-* PH1E, PH2E, CA and CB drive only nMOS gates whose sources sit at VCMI, so their drivers run
-* from the gate rails, which limit the channel charge of those switches at high AVDD. Every gate
-* in here takes an AVDD-level copy instead.
+* PH1E, CA and CB drive only nMOS gates whose sources sit at VCMI, so their drivers run from the
+* gate rails, which limit the channel charge of those switches at high AVDD. Every gate in here
+* takes an AVDD-level copy instead. PH2E stays on AVDD, because on VGATE the ph2e switches cost
+* settle 60 uV at ss_hot with 9 uA of IBIAS.
 XDRV1E VGATE VSS PRE1E PH1E clkgen_driver wn=4u wp=8u
 XCOPY1E AVDD VSS PRE1E PH1EL clkgen_inv wn=1u wp=2u
 XDRV2EB AVDD VSS EARLY2 PH2EB clkgen_driver wn=4u wp=8u
 XPRE2E AVDD VSS EARLY2 PRE2E clkgen_inv wn=1.5u wp=3u
-XDRV2E VGATE VSS PRE2E PH2E clkgen_driver wn=4u wp=8u
-XCOPY2E AVDD VSS PRE2E PH2EL clkgen_inv wn=1u wp=2u
+XDRV2E AVDD VSS PRE2E PH2E clkgen_driver wn=4u wp=8u
 
 * Late phases, tapped from the loaded early net. The weak pMOS delays only the falling edge,
 * which gives the early fall of PH1E and PH2E.
@@ -32,7 +32,7 @@ XLATE1 AVDD VSS SLOW1 LATE1 clkgen_inv wn=2u wp=4u
 XDRV1B AVDD VSS LATE1 PH1B clkgen_driver wn=4u wp=8u
 XPRE1 AVDD VSS LATE1 PRE1 clkgen_inv wn=2u wp=4u
 XDRV1 AVDD VSS PRE1 PH1 clkgen_driver wn=4u wp=8u
-XSLOW2 AVDD VSS PH2EL SLOW2 clkgen_slowinv wn=1u lnmos=0.45u wp=0.5u lpmos=4u
+XSLOW2 AVDD VSS PH2E SLOW2 clkgen_slowinv wn=1u lnmos=0.45u wp=0.5u lpmos=4u
 XLATE2 AVDD VSS SLOW2 LATE2 clkgen_inv wn=2u wp=4u
 XDRV2B AVDD VSS LATE2 PH2B clkgen_driver wn=4u wp=8u
 XPRE2 AVDD VSS LATE2 PRE2 clkgen_inv wn=2u wp=4u
@@ -95,7 +95,6 @@ CWPH1EB PH1EB VSS 20f
 CWPH2 PH2 VSS 20f
 CWPH2B PH2B VSS 20f
 CWPH2E PH2E VSS 20f
-CWPH2EL PH2EL VSS 5f
 CWPH2EB PH2EB VSS 20f
 CWCA CA VSS 10f
 CWCAL CAL VSS 5f

@@ -22,7 +22,7 @@ def _row(process="tt", vdd=3.3, temp=27, vddd=1.2, dac_rise=8.0):
                 for percent in (10, 50, 90):
                     fraction = percent / 100 if edge == "rise" else 1 - percent / 100
                     row[f"edge_{net}{suffix}_{edge}_{percent}_ns"] = start + fraction
-    row |= {"level_ph1e_v": 2.75, "level_ph2e_v": 2.75, "level_ca_v": 3.0, "level_cb_v": 3.0}
+    row |= {"level_ph1e_v": 2.75, "level_ca_v": 3.0, "level_cb_v": 3.0}
     return row
 
 
@@ -103,9 +103,9 @@ def test_rail_phases_swing_to_their_rail(tmp_path):
     phases.write_benches(tmp_path / "run", timing)
     sources = {line.split()[0]: line for line in (tmp_path / "run" / "offset_phases.inc").read_text().splitlines()
                if line.startswith("V")}
-    assert "*2.7500}" in sources["VPH2E"] and "*vdd}" not in sources["VPH2E"]
+    assert "*2.7500}" in sources["VPH1E"] and "*vdd}" not in sources["VPH1E"]
     assert "*3.0000}" in sources["VCA"]
-    assert "*vdd}" in sources["VPH2EB"] and "*vdd}" in sources["VCAO"]
+    assert "*vdd}" in sources["VPH2E"] and "*vdd}" in sources["VCAO"]
 
 
 def test_missing_rail_level_stops_the_bench(tmp_path):
