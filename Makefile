@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := build/signoff/gulchop.sim.modulator/spec/modulator/tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all modulator test pytest signoff corners layout layout-plot flow records clean
+.PHONY: all modulator test pytest antenna signoff corners layout layout-plot flow records clean
 
 all: modulator
 
@@ -16,7 +16,7 @@ modulator: layout
 	$(SIGNOFF) sim signoff/gulchop.toml modulator --corner tt | tee build/modulator/figures.txt
 	$(PYTHON) -m model.plot $(RUN)/modulator.dat build/modulator/modulator.png --input 0.5 --avdd 3.3 --dvdd 1.2
 
-test: pytest signoff
+test: pytest antenna signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -44,6 +44,10 @@ layout:
 
 # the drawn block's configuration reads the GDS
 signoff: layout
+
+# the kit's antenna rules on the drawn integ1, which signoff does not check
+antenna: layout
+	$(LAYOUT_PYTHON) layout/antenna.py build/gds/integ1.gds build/antenna
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/gds/integ1.gds doc/integ1_layout.png
