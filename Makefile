@@ -110,9 +110,9 @@ offset-worst: layout
 	mkdir -p build/offset_worst
 	echo "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')" > build/offset_worst/commit
 	status=0; \
-	$(SIGNOFF) sim crossings/gulchop_crossings.toml comparator_decision --corner $(OFFSET_CORNERS) --samples 20 -j 5 \
+	$(SIGNOFF) sim crossings/gulchop_crossings.toml comparator_decision --corner $(OFFSET_CORNERS) --samples 20 -j 8 \
 		--out build/offset_worst/comparator > build/offset_worst/comparator.txt 2>&1 || status=1; \
-	$(SIGNOFF) sim crossings/gulchop_crossings.toml offset --corner $(OFFSET_CORNERS) --samples 20 -j 5 \
+	$(SIGNOFF) sim crossings/gulchop_crossings.toml offset --corner $(OFFSET_CORNERS) --samples 20 -j 8 \
 		--out build/offset_worst/offset > build/offset_worst/offset.txt 2>&1 || status=1; \
 	$(PYTHON) benches/offset_conditions.py build/offset_worst doc/offset_conditions.md || status=1; \
 	cat doc/offset_conditions.md; exit $$status
