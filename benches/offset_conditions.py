@@ -19,7 +19,7 @@ def samples(folder, bench, name):
     found = {}
     for run in sorted((folder / "spec" / bench).glob("*_sample_*"), key=lambda p: int(p.name.rsplit("_", 1)[1])):
         corner = run.name.rsplit("_sample_", 1)[0]
-        log = run / "run.log"
+        log = run / "command.log" if (run / "command.log").exists() else run / "run.log"
         values = [float(v) for k, v in FIGURE.findall(log.read_text()) if k == name] if log.exists() else []
         if not values:
             raise SystemExit(f"no {name} in {log}")

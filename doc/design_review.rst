@@ -265,7 +265,10 @@ Findings 17 to 24 came from it, and the runs named below are local runs of 2026-
      - moderate
      - Each corner's phases from clkgen at that corner, for settle, offset and the model's ph2
        window.
-     - not run yet (pending: clock_timing_per_corner)
+     - clkgen_phases times every edge at every corner and crossing into the clock table
+       (``make phases``), and settle, offset and the model take their corner's row: the ph2
+       window reads 84.39 ns at ss_hot, 88.74 at tt and 91.55 at ff_cold, and settle reads its
+       80 ns from where DACN closes (52.3 uV at ss_hot with 10 uA, signoff sim of c3e3057)
    * - 18
      - The SNDR figure was the largest of four noisy means, with no margin left.
      - The bench printed the largest of four two-phase means, each scattering 0.26 dB at ss_hot:
@@ -306,8 +309,13 @@ Findings 17 to 24 came from it, and the runs named below are local runs of 2026-
      - serious
      - The crossings, an IBIAS tolerance held by settle and the model, and the output chopper's
        non-overlap in clkgen_phases.
-     - not run yet (pending: bias_tolerance); settle reads 179.4 uV at ss_hot at 10 uA in the CI
-       run of 3b170ab
+     - IBIAS is 10 uA +/-10 % in the port table and the datasheet. OTA1's tail, sources and sinks
+       are 1.2 times wider, and settle reads 105.0 uV at ss_hot with 9 uA and 52.3 uV with 10 uA
+       (signoff sim of c3e3057); ``make bias-tolerance`` on the design before the gate rails and
+       the corner timing read 122.7 uV at worst (``doc/bias_tolerance.md``). The crossings with
+       AVDD 3.6 V at 105 C and with AVDD and DVDD at opposite ends are in the crossing
+       configuration, and the output chopper's non-overlap is a project row (at least 0.74 ns,
+       ``make phases``).
    * - 22
      - The noise row and its fault reran the whole model bench.
      - The model bench ran eight times a CI and the noise fault four times more, about 40 CPU
