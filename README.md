@@ -8,10 +8,12 @@ gulchop is the sensor ADC of a mixed-signal microcontroller on IHP SG13G2: a cho
 VINP/VINN -> [integ1: Cs1 -> chop -> OTA1 -> chop, Ci1] --x1--> [integ2: Cs2, Cd2, OTA2, Ci2] --x2--> [comparator] --bit--> [levelshift] --> BIT, DCLK --> [sinc3] --> data[21:0], valid
                  ^                              ^                             strobe |
                  +-------- DAC select (bit) ----+-----------------------------------+
-CLK --> [clkgen: ph1, ph1e, ph2, ph2e, input and output chopper phases, DAC select, strobe, DCLK]      IBIAS --> [bias: mirrors, cascode biases, VCMI, VCMO]
+CLK --> [clkgen: ph1, ph1e, ph2, ph2e, input and output chopper phases, DAC select, strobe, DCLK]      IBIAS --> [bias: mirrors, cascode biases, VCMI, VCMO] --> [gaterail: VGATE for ph1e, VCHOP for the input chopper]
 ```
 
 ## Results
+
+Since the run below, the design changed: the ph1e reset switches and the input chopper take their gates from two rails one replica Vgs above VCMI (`spice/gaterail.spice`), OTA1 carries 1.2 times its currents so that settle holds from 9 to 11 uA of IBIAS, and the integrator benches and the model run on clkgen's timing at their own corner (`benches/clock_timing.txt`, `make phases`). Settle then reads 105.0 uV at ss_hot with 9 uA and 52.3 uV with 10 uA (signoff sim of c3e3057, extracted integ1), OTA1's margin between the phases 61.0 degrees at the ss_bcs_hot crossing (loops, schematic), and the output chopper's non-overlap at least 0.74 ns (a new project row). The offset at ff_hot_high is not yet within its 20 % margin (pending: offset_worst_supply), and the table below has not been rerun on commit 69d4954.
 
 The figures below come from one local run of `.ci/run` on a clean clone of commit 3b170ab (2026-12-23, empty HOME, 8-core AMD EPYC at 2.45 GHz, nothing else running), in which both configurations read `SIGNOFF PASS`. The commits after 3b170ab change only documents, the pending list, the pictures, the records and comments; a second clean-clone run of commit 5069cba gave the same figures (see Run time). Each row holds at every corner (tt, ss_hot, ff_cold, ss_cold) unless it names one, and the margin is taken at the worst corner. The source says how the figure was made: the model (`model/modulator.py`, with its parameters from block simulations at the same corner on integ1's extracted layout and the other blocks' schematics), the transistors with integ1 as its extracted layout (each run's cells.spice holds Magic's extraction of integ1, although signoff's own table for this configuration, whose kind is models, labels every row "schematic"), the schematic alone, or the logic. Where a figure scatters, the last column but one gives its 1 sigma.
 
@@ -62,7 +64,7 @@ make test     # the Python tests, then signoff run on every configuration in sig
 |---|---|---|---|
 | VINP, VINN | in | AVDD | Differential input, +/-1 V full scale around 1.65 V. Each pin draws 2 Cs1 (VIN - Vcm) a cycle, a differential input resistance of about 98 kohm, so a source of R a pin gives a gain error of about -2R/98 kohm (-0.2 % at 100 ohm) |
 | REFP, REFN | in | AVDD | Reference, 2.15 V and 1.15 V (1.0 V differential). The source must be at most 10 ohm a pin with at least 100 nF of decoupling. Cs1 and its dummy pair Cd draw 2 Cs1 (VREF - Vcm) a cycle from each pin, about 10 uA, which depends neither on the input nor on the bit |
-| IBIAS | in | AVDD | 10 uA sunk into the pin |
+| IBIAS | in | AVDD | 10 uA sunk into the pin, +/-10 % (9 to 11 uA) |
 | CLK | in | AVDD | 5.12 MHz, AVDD CMOS levels, 50 % duty |
 | BIT | out | DVDD | Bitstream, 1 for a positive decision, valid at the rising edge of DCLK |
 | DCLK | out | DVDD | 5.12 MHz, rises at the start of ph2 |

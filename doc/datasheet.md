@@ -31,7 +31,7 @@ The loop is x1 <- x1 + a1 (u - y) - g x2 and x2 <- x2 + a2 x1 - b2 y, with a1 = 
 |---|---|---|---|
 | VINP, VINN | in | AVDD | Differential input, +/-1 V full scale around 1.65 V. The benches drive it through 100 ohm with 1 nF. Each pin draws 2 Cs1 (VIN - Vcm) a cycle, a differential input resistance of about 98 kohm, so a source of R a pin gives a gain error of about -2R/98 kohm (-0.2 % at 100 ohm, linear in the input) |
 | REFP, REFN | in | AVDD | Reference, 2.15 V and 1.15 V (1.0 V differential). The source must be at most 10 ohm a pin with at least 100 nF of decoupling. Cs1 and its dummy pair Cd draw 2 Cs1 (VREF - Vcm) a cycle from each pin, about 10 uA, which depends neither on the input nor on the bit |
-| IBIAS | in | AVDD | 10 uA sunk into the pin |
+| IBIAS | in | AVDD | 10 uA sunk into the pin, +/-10 % (9 to 11 uA) |
 | CLK | in | AVDD | 5.12 MHz, AVDD CMOS levels, 50 % duty |
 | BIT | out | DVDD | Bitstream, 1 for a positive decision, valid at the rising edge of DCLK |
 | DCLK | out | DVDD | 5.12 MHz, rises at the start of ph2 |
