@@ -47,8 +47,9 @@ XFLOP FLOPQ FLOPQN DCLKD BITD DVDD DVDD VSS sg13g2_dfrbp_1
 * switch loads of the integrators
 CPH1 PH1 VSS 300f
 CPH1B PH1B VSS 300f
-* The early true phases drive only the summing-node and reset nMOS of both integrators (13 um
-* of 0.45 um gates on PH2E) and their wires, about 70 fF, so they take 100 fF. PH1E runs from
+* The early true phases drive only the summing-node and reset nMOS of both integrators (9.2 um
+* of 0.45 um gates on PH2E, 4.4 um on PH1E) and about 50 fF of wire, near 70 fF by hand
+* estimate, so they take 100 fF. PH1E runs from
 * VGATE, whose source a heavier load would pull down.
 CPH1E PH1E VSS 100f
 CPH1EB PH1EB VSS 300f

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.measure import MeasureError, crossings, read_wrdata
+from model.measure import MeasureError, crossings, print_figures, read_wrdata
 
 # CLK rises at these cycles' starts; the divider has settled by cycle 2
 RISES = (3, 4, 5)
@@ -199,8 +199,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"clock_edges: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(found)
     return 0
 
 

@@ -12,6 +12,7 @@ from pathlib import Path
 
 from benches import phases
 from model import blocks
+from model.measure import print_figures
 
 DECKS = ("settle", "offset", "offset_frozen")
 
@@ -27,8 +28,7 @@ def main(argv=None):
     except (phases.TimingError, blocks.BlockError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

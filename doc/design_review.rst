@@ -299,8 +299,9 @@ Findings 17 to 24 came from it, and the runs named below are local runs of 2026-
      - serious
      - The 20 samples at ff_cold and at ff, 3.6 V and 105 C, and a front end whose charge does not
        follow the supply where they miss.
-     - not run on the present design (pending: offset_worst_supply); at tt the 20 samples read
-       -92.6 to +81.8 uV in the CI run of 3b170ab
+     - open (pending: offset_worst_supply). Before the gate rails the 20 samples read 112.1 uV at
+       ff_cold and 122.6 uV at ff_hot_high (|mean| + 3 sigma, signoff sim of 37fc87a); with the
+       rails the first 8 samples at ff_hot_high read about 171 uV (incomplete run of c3e3057)
    * - 21
      - Conditions that no corner or crossing runs, among them the bias current's tolerance.
      - settle at ss_hot with IBIAS at 9 uA read 315.7 uV against 200 uV. No run has AVDD 3.6 V at
@@ -344,7 +345,8 @@ Findings 17 to 24 came from it, and the runs named below are local runs of 2026-
      - moderate
      - OTA2's output headroom against the kick at the worst corner and crossing, and a bound on
        the kick where it is short.
-     - not recorded yet (pending: comparator_kick)
+     - x2_kick: OTA2's pMOS and nMOS cascodes 301 and 97 mV short of saturation at tt, 411 and
+       126 mV at ff_hot_high (schematic); open (pending: comparator_kick)
    * - 25
      - The settle figure depended on the bench's largest time step.
      - With gear steps of at most 1 ns the settle bench read 177.0 uV at ss_hot; 0.5 and 0.25 ns

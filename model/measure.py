@@ -150,3 +150,9 @@ def power(waves, start, stop):
     if supply <= 0:
         raise MeasureError(f"AVDD delivers {supply:.3g} W on average, so its power is read with the wrong sign")
     return supply + sum(abs(window_mean(waves["time"], waves[name], start, stop)) for name in ("prefp", "prefn"))
+
+
+def print_figures(found):
+    """Figures as signoff reads them, one "name = value" a line."""
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")

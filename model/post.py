@@ -5,7 +5,8 @@ import os
 import sys
 from pathlib import Path
 
-from .measure import MeasureError, bits, cm_error, cycle_starts, density_error_pct, peak_swing, power, read_wrdata, sampling_instants
+from .measure import (MeasureError, bits, cm_error, cycle_starts, density_error_pct, peak_swing, power, print_figures,
+                      read_wrdata, sampling_instants)
 
 VECTORS = ["clk", "dclk", "bit", "ph1e", "ph2e", "x1p", "x1n", "x2p", "x2n", "vcmo", "pavdd", "prefp", "prefn"]
 SETTLE_CYCLES = 32
@@ -49,8 +50,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"post: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(found)
     return 0
 
 

@@ -17,8 +17,8 @@ XDRV1EB AVDD VSS EARLY1 PH1EB clkgen_driver wn=4u wp=8u
 XPRE1E AVDD VSS EARLY1 PRE1E clkgen_inv wn=1.5u wp=3u
 * PH1E, CA and CB drive only nMOS gates whose sources sit at VCMI, so their drivers run from the
 * gate rails, which limit the channel charge of those switches at high AVDD. Every gate in here
-* takes an AVDD-level copy instead. PH2E stays on AVDD, because on VGATE the ph2e switches cost
-* settle 60 uV at ss_hot with 9 uA of IBIAS.
+* takes an AVDD-level copy instead. PH2E stays on AVDD: with it on VGATE, settle read 185.5 uV
+* at ss_hot with 9 uA of IBIAS, against 105.0 uV with it on AVDD and the chopper on VCHOP.
 XDRV1E VGATE VSS PRE1E PH1E clkgen_driver wn=4u wp=8u
 XCOPY1E AVDD VSS PRE1E PH1EL clkgen_inv wn=1u wp=2u
 XDRV2EB AVDD VSS EARLY2 PH2EB clkgen_driver wn=4u wp=8u

@@ -3,10 +3,10 @@
 .subckt gaterail AVDD VSS VBP VCMI VGATE VCHOP
 
 * Each rail sits one replica Vgs above VCMI, where the switches' sources sit, so their overdrive
-* and channel charge no longer grow with AVDD. At the slow corners the source runs out of
-* headroom and the rail stays 0.2 to 0.3 V under AVDD.
+* and channel charge grow less with AVDD than on a gate driven to AVDD. At the slow corners the
+* source runs out of headroom and the rail stays 0.2 to 0.3 V under AVDD.
 
-* VGATE for the ph1e reset switches, about 2.8 V
+* VGATE for the ph1e reset switches, 2.6 to 3.0 V with clkgen's load
 XMSRC VGATE VBP AVDD AVDD sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMREP VGATE VGATE VCMI VSS sg13_hv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCDEC VGATE VSS cap_cmim w=57.7u l=57.7u

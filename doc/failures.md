@@ -87,9 +87,9 @@ OTA1 now has the 1.2 times currents and 0.5 pF lead capacitors (commit 9bf4660),
 
 **Reference charge that follows the signal.** Cs1 takes the input in ph1 and the reference in ph2, so each reference pin gave Cs1 (1 - u y) / 2 a cycle, and the 10 ohm and 100 nF of the port table let the pins droop with the product of input and decision. At ss_hot and -4 dBFS the model's records read 85.10 dB of SNDR and H3 at -89.3 dBc with 10 ohm a pin, against 86.03 dB and -92.2 dBc with a stiff source. integ1 now has a dummy pair Cd, the same four units a side as Cs1, whose top plates sit on VSS. Its left plates sample the crossed input in ph1 (CdP from VINN) and take the reference through the same DAC select as Cs1 in ph2, so each pin gives 2 Cs1 (VREF - Vcm) a cycle whatever u and y are. Cd moves no charge into the integrator, so neither the ones-density nor the noise depends on it. The reference_charge bench reads the charge that integ1 draws from REFP in one cycle at u = +0.5 with y = +1 and -1 and at u = -0.5 with y = +1: 0.287, 1.302 and 1.302 pC before, a spread of 1.015 pC, and 1.823, 1.813 and 1.814 pC after, a spread of 0.0098 pC (schematic, tt). On the extracted integ1 the spread fell from 1.062 to 0.0025 pC (local runs, tt). The drawn left plates of Cd carry 82 and 91 fF of wiring, against 91 and 85 fF on Cs1's. The price is on the input: each input pin now draws 2 Cs1 (VIN - Vcm) a cycle, a differential input resistance of about 98 kohm, where before its charge averaged to zero for a DC input. Through the 100 ohm source this is a gain error of about -0.2 %, linear in the input. Settle on the extraction reads 160.1 uV at ss_hot (153.8 before). The offset bench's nominal run on the extraction moved from +10.3 to -14.9 uV (tt, 256 cycles), and this is not yet understood. Short runs (32 cycles) with every P/N asymmetry of the extracted wiring set back to the old layout's values still read -6.9 uV against +9.6, and without Cd's devices -12.4 uV, so neither Cd's coupling nor the moved wiring alone accounts for it. Three mismatch samples read +12.2, +34.2 and -69.8 uV, against +21.6, -13.6 and +51.1 uV before, though the added instances change the draws, so the samples do not pair up.
 
-**Offset over its margin at the high supply.** The offset row is judged at tt, where the 20 samples read 92.7 uV of |mean| + 3 sigma (CI run of 3b170ab). The same bench at ff_cold and at the ff_hot_high crossing (ff, 3.6 V, 105 C) read 112.1 and 122.6 uV (20 samples each, extracted integ1, signoff sim of 37fc87a), over the 120 uV that a 20 % margin allows. The residual is the charge of the switches whose sources sit at VCMI, and their overdrive grows as 0.7 AVDD. Schematic runs of the offset bench with the true phases of PH1E, PH2E, CA and CB lowered to a fixed level showed which charge counts: all four at 2.7 V took the first two samples at ff_hot_high from 50.7 and -42.2 uV to 7.0 and -23.8 uV, and the first sample at tt from 40.1 to 9.1 uV, most of it from CA and CB. PH1E, CA and CB now come from gate rails one replica Vgs above VCMI (`spice/gaterail.spice`), which clkgen's last drivers of those phases run from.
+**Offset over its margin at the high supply.** The offset row is judged at tt, where the 20 samples read 92.7 uV of |mean| + 3 sigma (CI run of 3b170ab). The same bench at ff_cold and at the ff_hot_high crossing (ff, 3.6 V, 105 C) read 112.1 and 122.6 uV (20 samples each, extracted integ1, signoff sim of 37fc87a), over the 120 uV that a 20 % margin allows. The residual is the charge of the switches whose sources sit at VCMI, and their overdrive grows as 0.7 AVDD. Schematic runs of the offset bench on that design, with the true phases of PH1E, PH2E, CA and CB lowered to a fixed level, showed which charge counts: all four at 2.7 V took the first two samples at ff_hot_high from 50.7 and -42.2 uV to 7.0 and -23.8 uV, and the first two at tt from 40.1 and -33.1 uV to 9.1 and -20.9 uV. Lowered one at a time at tt, CA and CB gave most of the first sample's change and PH2E most of the second's. PH1E, CA and CB now come from gate rails one replica Vgs above VCMI (`spice/gaterail.spice`), which clkgen's last drivers of those phases run from. This has not mended the row: the first 8 samples of the design with the rails at ff_hot_high read a mean of -41.1 uV and a sigma of 43.2 uV, about 171 uV (an incomplete make offset-worst of c3e3057), while the nominal offset there reads -20.4 uV with the rails and -18.0 uV with every phase on AVDD (one run each without mismatch). The cause of the samples' mean is not found.
 
-**Gate rail on the ph2e switches.** With PH2E on the lower rail as well, settle read 185.5 uV at ss_hot with 9 uA of IBIAS, a margin of 14.5 uV, because the ph2e switch recharges the right plate after the ph2 feedthrough step. PH2E stays on AVDD, so the samples whose offset comes from the ph2e pair do not improve.
+**Gate rail on the ph2e switches.** With PH2E on the lower rail as well (and the chopper on it too), settle read 185.5 uV at ss_hot with 9 uA of IBIAS, a margin of 14.5 uV; the ph2e switch recharges the right plate after the ph2 feedthrough step. With PH2E on AVDD and the chopper on VCHOP it reads 105.0 uV. PH2E stays on AVDD, so the samples whose offset comes from the ph2e pair do not improve.
 
 **Input chopper on the lower rail.** With CA and CB on the same rail as PH1E (2.72 V at ss_hot), OTA1's margin between the phases fell to 59.6 degrees at the ss_bcs_hot crossing, because the chopper's resistance with OTA1's input capacitance sets a pole near the crossover. The chopper now has a rail of its own, about 0.1 to 0.2 V higher (VCHOP), and the margin reads 61.0 degrees there (loops, signoff sim of the rail design).
 
@@ -147,7 +147,7 @@ OTA1 now has the 1.2 times currents and 0.5 pF lead capacitors (commit 9bf4660),
 
 **Gate rails still charging in clkgen_phases.** clkgen_phases starts from zero charge, and with the gate rails in it the first edge table read PH2E rising out of order, because VGATE was still at 1 V when the measured cycles began. CLK now starts 4 us in, once the bias block and both rails have settled. The rail-driven phases never reach 90 % of AVDD, so their edges are timed at fractions of their own rail and the table carries each rail's level, which the benches' phase sources swing to.
 
-**Gate rail pulled down by the phase load.** With the 300 fF switch load that clkgen_phases puts on every phase, VGATE sagged from its unloaded 2.85 V to 2.60 V at tt and 2.34 V at ff_hot_low. PH1E and PH2E drive only the reset and summing-node nMOS of both integrators and their wires, about 70 fF, so the bench now loads them with 100 fF, and VGATE reads 2.81 V at tt and 2.57 V at ff_hot_low.
+**Gate rail pulled down by the phase load.** With the 300 fF switch load that clkgen_phases puts on every phase, VGATE sagged from its unloaded 2.85 V to 2.60 V at tt and 2.34 V at ff_hot_low. PH1E and PH2E drive only the reset and summing-node nMOS of both integrators and their wires, about 70 fF by hand estimate, so the bench now loads them with 100 fF. With that load, and with PH2E moved back to AVDD, VGATE reads 2.81 V at tt and 2.57 V at ff_hot_low.
 
 **Operating point through the transient fallback.** settle and offset started from an operating point that ngspice found only after gmin and source stepping had failed, so nodes without a DC path (the summing nodes, the CMFB sense nodes) started wherever the fallback left them. Both benches, and offset_frozen, now ramp their supplies, inputs and phases from zero over 1 us and start the clock at 1.5 us, and the operating point at zero converges at once.
 
