@@ -13,7 +13,7 @@ CLK --> [clkgen: ph1, ph1e, ph2, ph2e, input and output chopper phases, DAC sele
 
 ## Results
 
-Since the run below, the design changed: the ph1e reset switches and the input chopper take their gates from two rails one replica Vgs above VCMI (`spice/gaterail.spice`), OTA1 carries 1.2 times its currents so that settle holds from 9 to 11 uA of IBIAS, and the integrator benches and the model run on clkgen's timing at their own corner (`benches/clock_timing.txt`, `make phases`). Settle then reads 105.0 uV at ss_hot with 9 uA and 52.3 uV with 10 uA (signoff sim of c3e3057, extracted integ1), OTA1's margin between the phases 61.0 degrees at the ss_bcs_hot crossing (loops, schematic), and the output chopper's non-overlap at least 0.74 ns (a new project row). The offset at ff_hot_high is not yet within its 20 % margin (pending: offset_worst_supply), and the table below has not been rerun on commit 69d4954.
+Since the run below, the design changed: the ph1e reset switches and the input chopper take their gates from two rails one replica Vgs above VCMI (`spice/gaterail.spice`), OTA1 carries 1.2 times its currents so that settle holds from 9 to 11 uA of IBIAS, and the integrator benches and the model run on clkgen's timing at their own corner (`benches/clock_timing.txt`, `make phases`). Settle then reads 105.0 uV at ss_hot with 9 uA and 52.3 uV with 10 uA (signoff sim of c3e3057, extracted integ1), OTA1's margin between the phases 61.0 degrees at the ss_bcs_hot crossing (loops, schematic), and the output chopper's non-overlap at least 0.74 ns (a new project row). The offset at ff_hot_high is not yet within its 20 % margin (pending: offset_worst_supply), and the table below has not been rerun on commit 69d4954, except its Analog power row, which comes from the local `.ci/run` of commit 8a804c2 on a clean clone (see Run time).
 
 The figures below come from one local run of `.ci/run` on a clean clone of commit 3b170ab (2026-12-23, empty HOME, 8-core AMD EPYC at 2.45 GHz, nothing else running), in which both configurations read `SIGNOFF PASS`. The commits after 3b170ab change only documents, the pending list, the pictures, the records and comments; a second clean-clone run of commit 5069cba gave the same figures (see Run time). Each row holds at every corner (tt, ss_hot, ff_cold, ss_cold) unless it names one, and the margin is taken at the worst corner. The source says how the figure was made: the model (`model/modulator.py`, with its parameters from block simulations at the same corner on integ1's extracted layout and the other blocks' schematics), the transistors with integ1 as its extracted layout (each run's cells.spice holds Magic's extraction of integ1, although signoff's own table for this configuration, whose kind is models, labels every row "schematic"), the schematic alone, or the logic. Where a figure scatters, the last column but one gives its 1 sigma.
 
@@ -26,7 +26,7 @@ The figures below come from one local run of `.ci/run` on a clean clone of commi
 | Ones-density error at -0.8 V DC, tt | at most 1.5 % | 0.16 % | tt | 1.34 % | | transistors, extracted integ1 |
 | Peak integrator output at -0.8 V DC, at the sampling instants, tt | at most 1.2 V | 0.73 V | tt | 0.47 V | | transistors, extracted integ1 |
 | Start-up, OTA output common mode against VCMO at cycle 32 | at most 50 mV | 20.5 mV | ff_cold (8.0 to 11.1 mV elsewhere) | 29.5 mV | | transistors, extracted integ1 |
-| Analog power, AVDD and reference, tt | at most 2.4 mW | 2.04 mW | tt | 0.36 mW | | transistors, extracted integ1 |
+| Analog power, AVDD and reference, tt | at most 2.4 mW | 2.33 mW | tt (2.05 to 2.63 mW at the other corners), local `.ci/run` of commit 8a804c2 | 0.07 mW | | transistors, extracted integ1 |
 | Settling of integ1 with integ2 as load, 80 ns after a 0.5 V step with a chopper reversal | at most 200 uV | 179.4 uV | ss_hot (0.12 to 9.9 uV elsewhere) | 20.6 uV | numerical: about 1.3 uV low at trapezoidal 1 ns steps | transistors, extracted integ1, in both configurations |
 | Residual offset of integ1, mean +/- 3 sigma of 20 mismatch samples | within +/-150 uV | -92.6 to +81.8 uV (mean -5.4 uV) | tt | 57.4 uV | sigma 29.1 uV over the samples | transistors, extracted integ1 |
 | OTA1 differential / common-mode phase margin, worse of ph2 and between the phases | at least 60 / 45 deg | 65.2 / 91.2 deg | ss_hot / ff_cold | 5.2 / 46.2 deg | | OTA1's schematic in integ1's switch subcircuits |
@@ -138,7 +138,7 @@ The modulator benches drive the inputs through 100 ohm and 1 nF, the reference t
 
 ## Run time
 
-The last full run of `.ci/run` was on a clean clone of commit 5069cba, with an empty HOME, on this 8-core AMD EPYC at 2.45 GHz with no other load, 2026-12-23. It took 32.7 minutes of wall time and 242.5 CPU minutes in all (user and system time of every process it started, read with `/usr/bin/time -v`), and `make test` took 32 of those minutes; both configurations read `SIGNOFF PASS` with the same figures as the run of 3b170ab in Results, which took 34.7 and 253.8 minutes, so the two bracket the machine's scatter. The aims are at most 30 minutes on 8 cores, at most 75 minutes on an 8-core machine at 2.0 GHz (about 40 minutes on this one), and at most 160 CPU minutes. A clean-clone run of commit 39a426b took 108.0 minutes and 688.6 CPU minutes on an 8-core AMD EPYC at 2.0 GHz, 1.8 times the 61.5 and 379.3 of commit 3beb2ef on this machine, so the present runs would take about 59 to 62 minutes there, inside the 75-minute aim. They miss the 30-minute and the 160 CPU-minute aims, and a 2-core machine at 2.0 GHz would need about 220 to 230 minutes, over CI's 120-minute limit; the pending row simulation_time carries those misses.
+The last full run of `.ci/run` was on a clean clone of commit 8a804c2, with an empty HOME, on this 8-core AMD EPYC at 2.45 GHz with no other load, 2026-12-24. It took 63.3 minutes of wall time and 466.6 CPU minutes in all (user and system time of every process it started, read with `/usr/bin/time -v`), and `make test` took 63 of those minutes; both configurations read `SIGNOFF PASS`. That is about twice the 32.7 and 242.5 minutes of the clean-clone run of commit 5069cba. Most of the rise is in the offset row: each of its 20 samples took 13.4 to 14.3 minutes, against 5.0 to 6.2 in the run of 3b170ab, and each whole-modulator run took 25.2 to 27.9 minutes and modulator_minus 22.2, against 20.6 to 23.6 and 19.4 (wall minutes from each run folder's creation to its last written file, with eight runs sharing the eight cores). OTA1's higher currents, the gate rails and each corner's clock timing came in between, and which of them slowed the offset bench has not been looked for. The aims are at most 30 minutes on 8 cores, at most 75 minutes on an 8-core machine at 2.0 GHz (about 40 minutes on this one), and at most 160 CPU minutes. A clean-clone run of commit 39a426b took 108.0 minutes and 688.6 CPU minutes on an 8-core AMD EPYC at 2.0 GHz, 1.8 times the 61.5 and 379.3 of commit 3beb2ef on this machine, so the run of 8a804c2 would take about 114 minutes there, over the 75-minute aim and close to CI's 120-minute limit. It misses all three aims, and a 2-core machine at 2.0 GHz would need about 420 minutes, over CI's 120-minute limit; the pending row simulation_time carries those misses.
 
 Where the time goes in the run of 3b170ab, in wall minutes of each run read from its files. Eight runs shared the eight cores for most of the run, and both configurations ran side by side.
 

@@ -7,7 +7,7 @@ gulchop is the sensor ADC of a mixed-signal microcontroller on IHP SG13G2: a cho
 - Peak SNDR of 86.7 dB at the worst corner and 87.1 dB at typical, near -4 dBFS in 20 kHz (model)
 - Input-referred noise of 11.4 uVrms or less from 10 Hz to 20 kHz at 105 C (model, estimate)
 - Chopped first integrator with a residual offset within -102 to +64 uV at 3 sigma at typical (extracted layout)
-- 2.04 mW from AVDD and the reference at typical (transistors)
+- 2.33 mW from AVDD and the reference at typical (transistors)
 - Reference load that depends neither on the input nor on the bit, from a dummy capacitor pair
 - AVDD 3.0 to 3.6 V on thick-oxide devices, DVDD 1.08 to 1.32 V for the bitstream and the decimator, -40 to 105 C
 - sinc3 decimator by 128 with an unsigned 22-bit word and a valid strobe
@@ -47,7 +47,7 @@ Over the corners tt (3.3 V, 1.2 V, 27 C), ss_hot (3.0 V, 1.08 V, 105 C), ff_cold
 - transistors, extracted integ1: ngspice on the whole circuit or on integ1, with integ1 as its extracted layout and every other block as its schematic with junction areas and wire estimates
 - schematic: ngspice on the block's schematic
 
-The runs are the local `.ci/run` of commit 3b170ab on a clean clone (CI) and `make records` of the same commit with only documents changed (records, `doc/records.md`), which took its parameters from the model and model_noise benches at the same netlists.
+The runs are the local `.ci/run` of commit 3b170ab on a clean clone (CI), the local `.ci/run` of commit 8a804c2 on a clean clone (CI 8a804c2), which holds OTA1's present currents, and `make records` of commit 3b170ab with only documents changed (records, `doc/records.md`), which took its parameters from the model and model_noise benches at the same netlists.
 
 | Parameter | Conditions | Min | Typ | Max | Source | Run |
 |---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ The runs are the local `.ci/run` of commit 3b170ab on a clean clone (CI) and `ma
 | Total input offset | integ1's residual plus 3.2e-3 of the comparator's, sigmas in quadrature | -96 uV | -5.6 uV mean | +85 uV | the two rows above | CI |
 | Settling of integ1 | 0.5 V step with a chopper reversal, error at 80 ns | 0.12 uV (ff_cold) | 5.3 uV | 179.4 uV (ss_hot) | transistors, extracted integ1 | CI |
 | Start-up | OTA output common mode at cycle 32 of a supply ramp | 8.0 mV (ss_cold) | 9.7 mV | 20.5 mV (ff_cold) | transistors, extracted integ1 | CI |
-| Analog power | AVDD and reference | 1.81 mW (ss_hot, ss_cold) | 2.04 mW | 2.29 mW (ff_cold) | transistors, extracted integ1 | CI |
+| Analog power | AVDD and reference, IBIAS 10 uA | 2.05 mW (ss_hot) | 2.33 mW | 2.63 mW (ff_cold) | transistors, extracted integ1 | CI 8a804c2 |
 | OTA1 / OTA2 phase margin | worse of ph2 and the gap between the phases | 65.2 (ss_hot) / 67.6 (ff_cold) deg | 67.7 / 69.1 deg | 68.4 (ff_cold) / 70.1 (ss_hot) deg | schematic | CI |
 
 The peak SNDR of the worst corner is 1.73 dB above the specification's 85 dB, against a standard error of 0.08 dB for its sixteen-phase mean. The records' own eight-phase call reads 86.52 +/- 0.15 dB there, 0.21 dB lower, about 1.2 times the two scatters together. The quantization noise of the loop dominates, because the ideal second-order loop reads 88.3 dB of peak SQNR (`doc/chopper_error.md`), and the thermal noise takes most of the rest. The dummy pair Cd makes each reference pin's charge independent of the signal, so the reference source no longer moves the SNDR within its scatter: at ss_hot and -4 dBFS the records read 86.51, 86.46 and 86.50 dB over eight phases with a stiff source, 10 ohm and 50 ohm a pin, with H3 at -92.9 to -93.1 dBc, where before Cd 50 ohm cost 4.3 dB. The 10 ohm limit of the pin table stays, because no transistor run has tried more. The input pins pay for it with a load of about 98 kohm differential.
@@ -115,7 +115,6 @@ integ1 is drawn with the kit's PCells and covers 222,160 um2, with 3.30 pF of ex
 ## Not characterised
 
 - Noise on transistors. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from ph1 kT/C and the ph2 .noise across the sampling capacitors (`noise_estimate.md`).
-- The bias current's tolerance. Every run uses IBIAS at its nominal 10 uA, so no tolerance is stated yet.
 - The offset at 3.6 V. The mismatch samples ran at tt (3.3 V, 27 C) only.
 - The model under mismatch. The model runs with the nominal block parameters at each corner, and mismatch enters only the offset rows on transistors.
 - PSRR, CMRR, input current, clock jitter and aliasing of out-of-band inputs.
