@@ -15,7 +15,7 @@ CLK --> [clkgen: ph1, ph1e, ph2, ph2e, input and output chopper phases, DAC sele
 
 Since the run below, the design changed: the ph1e reset switches and the input chopper take their gates from two rails one replica Vgs above VCMI (`spice/gaterail.spice`), OTA1 carries 1.2 times its currents so that settle holds from 9 to 11 uA of IBIAS, and the integrator benches and the model run on clkgen's timing at their own corner (`benches/clock_timing.txt`, `make phases`). Settle then reads 105.0 uV at ss_hot with 9 uA and 52.3 uV with 10 uA (signoff sim of c3e3057, extracted integ1), OTA1's margin between the phases 61.0 degrees at the ss_bcs_hot crossing (loops, schematic), and the output chopper's non-overlap at least 0.74 ns (a new project row). The offset at ff_hot_high is not yet within its 20 % margin (pending: offset_worst_supply), and the table below has not been rerun on commit 69d4954, except its Analog power row, which comes from the local `.ci/run` of commit 8a804c2 on a clean clone (see Run time).
 
-The figures below come from one local run of `.ci/run` on a clean clone of commit 3b170ab (2026-12-23, empty HOME, 8-core AMD EPYC at 2.45 GHz, nothing else running), in which both configurations read `SIGNOFF PASS`. The commits after 3b170ab change only documents, the pending list, the pictures, the records and comments; a second clean-clone run of commit 5069cba gave the same figures (see Run time). Each row holds at every corner (tt, ss_hot, ff_cold, ss_cold) unless it names one, and the margin is taken at the worst corner. The source says how the figure was made: the model (`model/modulator.py`, with its parameters from block simulations at the same corner on integ1's extracted layout and the other blocks' schematics), the transistors with integ1 as its extracted layout (each run's cells.spice holds Magic's extraction of integ1, although signoff's own table for this configuration, whose kind is models, labels every row "schematic"), the schematic alone, or the logic. Where a figure scatters, the last column but one gives its 1 sigma.
+The figures below, all but the Analog power row, come from one local run of `.ci/run` on a clean clone of commit 3b170ab (2026-12-23, empty HOME, 8-core AMD EPYC at 2.45 GHz, nothing else running), in which both configurations read `SIGNOFF PASS`. The commits from 3b170ab to 5069cba change only documents, the pending list, the pictures, the records and comments; a second clean-clone run of commit 5069cba gave the same figures (see Run time). Each row holds at every corner (tt, ss_hot, ff_cold, ss_cold) unless it names one, and the margin is taken at the worst corner. The source says how the figure was made: the model (`model/modulator.py`, with its parameters from block simulations at the same corner on integ1's extracted layout and the other blocks' schematics), the transistors with integ1 as its extracted layout (each run's cells.spice holds Magic's extraction of integ1, although signoff's own table for this configuration, whose kind is models, labels every row "schematic"), the schematic alone, or the logic. Where a figure scatters, the last column but one gives its 1 sigma.
 
 | Row | Limit | Worst figure | Where | Margin | Scatter | Source |
 |---|---|---|---|---|---|---|
@@ -138,7 +138,7 @@ The modulator benches drive the inputs through 100 ohm and 1 nF, the reference t
 
 ## Run time
 
-The last full run of `.ci/run` was on a clean clone of commit 8a804c2, with an empty HOME, on this 8-core AMD EPYC at 2.45 GHz with no other load, 2026-12-24. It took 63.3 minutes of wall time and 466.6 CPU minutes in all (user and system time of every process it started, read with `/usr/bin/time -v`), and `make test` took 63 of those minutes; both configurations read `SIGNOFF PASS`. That is about twice the 32.7 and 242.5 minutes of the clean-clone run of commit 5069cba. Most of the rise is in the offset row: each of its 20 samples took 13.4 to 14.3 minutes, against 5.0 to 6.2 in the run of 3b170ab, and each whole-modulator run took 25.2 to 27.9 minutes and modulator_minus 22.2, against 20.6 to 23.6 and 19.4 (wall minutes from each run folder's creation to its last written file, with eight runs sharing the eight cores). OTA1's higher currents, the gate rails and each corner's clock timing came in between, and which of them slowed the offset bench has not been looked for. The aims are at most 30 minutes on 8 cores, at most 75 minutes on an 8-core machine at 2.0 GHz (about 40 minutes on this one), and at most 160 CPU minutes. A clean-clone run of commit 39a426b took 108.0 minutes and 688.6 CPU minutes on an 8-core AMD EPYC at 2.0 GHz, 1.8 times the 61.5 and 379.3 of commit 3beb2ef on this machine, so the run of 8a804c2 would take about 114 minutes there, over the 75-minute aim and close to CI's 120-minute limit. It misses all three aims, and a 2-core machine at 2.0 GHz would need about 420 minutes, over CI's 120-minute limit; the pending row simulation_time carries those misses.
+The last full run of `.ci/run` was on a clean clone of commit 8a804c2, with an empty HOME, on this 8-core AMD EPYC at 2.45 GHz with no other load, 2026-12-24. It took 63.3 minutes of wall time and 466.6 CPU minutes in all (user and system time of every process it started, read with `/usr/bin/time -v`), and `make test` took 63 of those minutes; both configurations read `SIGNOFF PASS`. That is about twice the 32.7 and 242.5 minutes of the clean-clone run of commit 5069cba. Most of the rise is in the offset row: each of its 20 samples took 13.4 to 14.3 minutes, against 5.0 to 6.2 in the run of 3b170ab, and each whole-modulator run took 25.2 to 27.9 minutes and modulator_minus 22.2, against 20.6 to 23.6 and 19.4 (wall minutes from each run folder's creation to its last written file, with eight runs sharing the eight cores). OTA1's higher currents, the gate rails and each corner's clock timing came in between. No timed run has yet shown which of them slowed the offset bench. One likely cause was counted, not timed: the offset bench's generated phases now hold 280 distinct PWL corners in each repeat of two clock periods, against 41 in the phases of 3b170ab. The new phases shape each edge from clkgen's own timing, so their corners do not fall together. The aims are at most 30 minutes on 8 cores, at most 75 minutes on an 8-core machine at 2.0 GHz (about 40 minutes on this one), and at most 160 CPU minutes. A clean-clone run of commit 39a426b took 108.0 minutes and 688.6 CPU minutes on an 8-core AMD EPYC at 2.0 GHz, 1.8 times the 61.5 and 379.3 of commit 3beb2ef on this machine, so the run of 8a804c2 would take about 114 minutes there, over the 75-minute aim and close to CI's 120-minute limit. It misses all three aims, and a 2-core machine at 2.0 GHz would need about 420 minutes, over CI's 120-minute limit; the pending row simulation_time carries those misses.
 
 Where the time goes in the run of 3b170ab, in wall minutes of each run read from its files. Eight runs shared the eight cores for most of the run, and both configurations ran side by side.
 
