@@ -138,7 +138,7 @@ The modulator benches drive the inputs through 100 ohm and 1 nF, the reference t
 
 ## Run time
 
-The last full run of `.ci/run` was on a clean clone of commit 8a804c2, with an empty HOME, on this 8-core AMD EPYC at 2.45 GHz with no other load, 2026-12-24. It took 63.3 minutes of wall time and 466.6 CPU minutes in all (user and system time of every process it started, read with `/usr/bin/time -v`), and `make test` took 63 of those minutes; both configurations read `SIGNOFF PASS`. That is about twice the 32.7 and 242.5 minutes of the clean-clone run of commit 5069cba. Most of the rise is in the offset row: each of its 20 samples took 13.4 to 14.3 minutes, against 5.0 to 6.2 in the run of 3b170ab, and each whole-modulator run took 25.2 to 27.9 minutes and modulator_minus 22.2, against 20.6 to 23.6 and 19.4 (wall minutes from each run folder's creation to its last written file, with eight runs sharing the eight cores). OTA1's higher currents, the gate rails and each corner's clock timing came in between. No timed run has yet shown which of them slowed the offset bench. One likely cause was counted, not timed: the offset bench's generated phases now hold 280 distinct PWL corners in each repeat of two clock periods, against 41 in the phases of 3b170ab. The new phases shape each edge from clkgen's own timing, so their corners do not fall together. The aims are at most 30 minutes on 8 cores, at most 75 minutes on an 8-core machine at 2.0 GHz (about 40 minutes on this one), and at most 160 CPU minutes. A clean-clone run of commit 39a426b took 108.0 minutes and 688.6 CPU minutes on an 8-core AMD EPYC at 2.0 GHz, 1.8 times the 61.5 and 379.3 of commit 3beb2ef on this machine, so the run of 8a804c2 would take about 114 minutes there, over the 75-minute aim and close to CI's 120-minute limit. It misses all three aims, and a 2-core machine at 2.0 GHz would need about 420 minutes, over CI's 120-minute limit; the pending row simulation_time carries those misses.
+The last full run of `.ci/run` was on a clean clone of commit ad4be46, with an empty HOME and the shared documents beside it, on this 8-core AMD EPYC at 2.45 GHz with no other load, 2026-12-24. It took 65.5 minutes of wall time and 484.9 CPU minutes in all (user and system time of every process it started, read with `/usr/bin/time -v`), and `make test` took 65 of those minutes; both configurations read `SIGNOFF PASS`. The run before it, of commit 8a804c2 (the same circuits and benches; the commits since change only documents and the pending list), took 63.3 and 466.6 minutes, so the two bracket the machine's scatter. That is about twice the 32.7 and 242.5 minutes of the clean-clone run of commit 5069cba. Most of the rise is in the offset row: each of its 20 samples took 13.4 to 14.3 minutes, against 5.0 to 6.2 in the run of 3b170ab, and each whole-modulator run took 25.2 to 27.9 minutes and modulator_minus 22.2, against 20.6 to 23.6 and 19.4 (wall minutes from each run folder's creation to its last written file, with eight runs sharing the eight cores). OTA1's higher currents, the gate rails and each corner's clock timing came in between. No timed run has yet shown which of them slowed the offset bench. One likely cause was counted, not timed: the offset bench's generated phases now hold 280 distinct PWL corners in each repeat of two clock periods, against 41 in the phases of 3b170ab. The new phases shape each edge from clkgen's own timing, so their corners do not fall together. The aims are at most 30 minutes on 8 cores, at most 75 minutes on an 8-core machine at 2.0 GHz (about 40 minutes on this one), and at most 160 CPU minutes. A clean-clone run of commit 39a426b took 108.0 minutes and 688.6 CPU minutes on an 8-core AMD EPYC at 2.0 GHz, 1.8 times the 61.5 and 379.3 of commit 3beb2ef on this machine, so the runs of 8a804c2 and ad4be46 would take about 114 to 118 minutes there, over the 75-minute aim and close to CI's 120-minute limit. They miss all three aims, and a 2-core machine at 2.0 GHz would need about 420 to 440 minutes, over CI's 120-minute limit; the pending row simulation_time carries those misses.
 
 Where the time goes in the run of 3b170ab, in wall minutes of each run read from its files. Eight runs shared the eight cores for most of the run, and both configurations ran side by side.
 
